@@ -1,0 +1,57 @@
+"""Figures of the dac_order bench (review R7), from the waveforms its deck wrote.
+
+Reads dac_order.txt in $SIGNOFF_DIR (or the folder given as the first argument): columns time,
+VDD, P2D, Q, DP, DN and the four summing nodes. Prints d_lag_ns, sel_idle_v, top_min_v, top_max_v.
+Exits non-zero when the file is missing, malformed or holds no P2D fall with a D edge after it.
+"""
+import os
+import sys
+
+
+def crossings(times, values, level):
+    """Times where values crosses level, each with its direction (+1 rising, -1 falling)."""
+    found = []
+    for i in range(1, len(values)):
+        a, b = values[i - 1] - level, values[i] - level
+        if (a < 0) != (b < 0):
+            t = times[i - 1] + (times[i] - times[i - 1]) * (-a / (b - a) if b != a else 0)
+            found.append((t, 1 if b > a else -1))
+    return found
+
+
+def main():
+    folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    path = os.path.join(folder, "dac_order.txt")
+    with open(path) as stream:
+        header = stream.readline().split()
+        rows = [[float(word) for word in line.split()] for line in stream if line.strip()]
+    if len(header) != 10 or not rows or any(len(row) != 10 for row in rows):
+        sys.exit(f"dac_order: {path} does not hold the ten columns the deck writes")
+    time, vdd, p2d, q, dp, dn = ([row[i] for row in rows] for i in range(6))
+    tops = [[row[i] for row in rows] for i in range(6, 10)]
+    half = vdd[-1] / 2
+    p2d_edges = crossings(time, p2d, half)
+    d_edges = [t for t, _ in crossings(time, q, half)]
+    lags = []
+    for edge in d_edges:
+        before = [(t, sense) for t, sense in p2d_edges if t <= edge]
+        if before:
+            # After a fall: the time since it. After a rise (D moved while P2D was high): that is
+            # a violation, given as minus the time since the rise.
+            t, sense = before[-1]
+            lags.append(edge - t if sense < 0 else -(edge - t))
+    if not lags:
+        sys.exit("dac_order: no edge of D after an edge of P2D; the run shows nothing to judge")
+    # The selects while P2D is low, leaving 2 ns after each of its edges for the gates' delay.
+    p2d_edges = [t for t, _ in p2d_edges]
+    idle = [max(dp[i], dn[i]) for i, t in enumerate(time)
+            if p2d[i] < half and all(abs(t - e) > 2e-9 for e in p2d_edges)]
+    print(f"d_lag_ns = {min(lags) * 1e9:.3f}")
+    print(f"d_edges = {len(lags)}")
+    print(f"sel_idle_v = {max(idle):.4f}")
+    print(f"top_min_v = {min(min(v) for v in tops):.4f}")
+    print(f"top_max_v = {max(max(v) for v in tops):.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,19 @@
+* dac_order: the whole modulator through reset and 16 cycles at 0.8 FS, where x2 is large and D
+* changes often (review R7). benches/dac_order.py reads the written waveforms and prints:
+*   d_lag_ns     the least time from P2D's fall to the next edge of D (the comparator's Q), >= 1 ns;
+*   sel_idle_v   the highest DAC select (DP, DN) while P2D is low, which must stay at VSS;
+*   top_min_v, top_max_v  the extremes of the Cr top plates (summing nodes) of both integrators.
+.param vdd=1.2 vin=0.4 vcm=0.4 tm=0 ncyc=16
+.include tetdrift_tb.inc
+* reltol 1e-3 here (signoff's default is 1e-4): the whole modulator then takes about a third of the
+* time per cycle (review R13), and cm_release's figures moved by under 0.1 mV (lead's runs).
+.options reltol=1e-3
+.tran 1n {tstop} 0 20n
+.control
+set wr_singlescale
+set wr_vecnames
+save vdd xdut.p2d xdut.q xdut.dp xdut.dn xdut.xi1.sp xdut.xi1.sn xdut.xi2.sp xdut.xi2.sn
+run
+wrdata dac_order.txt v(vdd) v(xdut.p2d) v(xdut.q) v(xdut.dp) v(xdut.dn) v(xdut.xi1.sp) v(xdut.xi1.sn) v(xdut.xi2.sp) v(xdut.xi2.sn)
+.endc
+.end

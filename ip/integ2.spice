@@ -1,0 +1,46 @@
+* integ2: the second integrator of tetdrift (plain subcircuit, .include'd by the decks).
+* Same structure as integ1 without the input swap: phase 1 samples OTA1's outputs (INP, INN) on
+* the Cs2 bottoms with the tops at VCMI; phase 2 puts both Cs2 bottoms on VOCM (issue 4, case 1:
+* a driven level in both phases returns OTA2's input common mode to VCMI every cycle, where bottoms
+* only shorted together would leave it to strays and leakage) and joins the tops to OTA2's inputs.
+* Cr2: shorted bottoms in phase 1, VREFP/VREFN by D in phase 2 (DP: Cr2+ on VREFP).
+* Values per side: Cs2 = 0.8 pF, Cr2 = 0.2 pF (Cr2 (VREFP - VREFN) / Cs2 = 1/4 keeps the x1-to-DAC
+* ratio of 2 a1 for x1 in volts), Ci2 = 2 pF (a2 = 0.5 with x2 in its own scale), all of one
+* 0.2 pF unit (cap_cmim 11.49 um square: 1.5 fF/um2 x 132.0 um2 + 40 aF/um x 46.0 um = 0.200 pF),
+* so the ratios that set the NTF are whole numbers of units: 4 : 1 : 10.
+.subckt integ2 VDD VSS INP INN VREFP VREFN VCMI VOCM P1 P1B P1D P1DB P2 P2B P2D P2DB
++ DP DPB DN DNB SH SHB RST RSTB IB OUTP OUTN
+XOTA VDD VSS GP GN OUTP OUTN CMC IB VBCM ota2
+XCMFB VDD VSS OUTP OUTN CMC VOCM VBCM P1 P1B P2 P2B cmfb2
+* Capacitors: top plate (PLUS) at the summing node or OTA input, bottom plate on the driven side.
+XCSP SP CSPB cap_cmim w=11.49u l=11.49u m=4
+XCSN SN CSNB cap_cmim w=11.49u l=11.49u m=4
+XCRP SP CRPB cap_cmim w=11.49u l=11.49u m=1
+XCRN SN CRNB cap_cmim w=11.49u l=11.49u m=1
+XCIP GN OUTP cap_cmim w=11.49u l=11.49u m=10
+XCIN GP OUTN cap_cmim w=11.49u l=11.49u m=10
+* Sampling switches at mid-rail (OTA1's outputs, VOCM): W = 8 um, about 4.7 kOhm at ss_cold,
+* 3.8 ns into 0.8 pF.
+XS1P CSPB INP P1D P1DB VDD VSS tg W=8u
+XS2P CSPB VOCM P2D P2DB VDD VSS tg W=8u
+XS1N CSNB INN P1D P1DB VDD VSS tg W=8u
+XS2N CSNB VOCM P2D P2DB VDD VSS tg W=8u
+* DAC of 0.2 pF: minimum switches suffice (4 ns into 0.2 pF at mid-rail, ss_cold, for the short).
+XRPP CRPB VREFP DP DPB VDD VSS tg W=1u
+XRPN CRPB VREFN DN DNB VDD VSS tg W=1u
+XRNN CRNB VREFN DP DPB VDD VSS tg W=1u
+XRNP CRNB VREFP DN DNB VDD VSS tg W=1u
+XRSH CRPB CRNB SH SHB VDD VSS tg W=1u
+* Top plates.
+XT1P SP VCMI P1 P1B VDD VSS tg W=2u
+XT1N SN VCMI P1 P1B VDD VSS tg W=2u
+XT2P SP GN P2 P2B VDD VSS tg W=2u
+XT2N SN GP P2 P2B VDD VSS tg W=2u
+* Reset (review R4).
+XZGP GP VCMI RST RSTB VDD VSS tg W=1u
+XZGN GN VCMI RST RSTB VDD VSS tg W=1u
+XZOP OUTP VOCM RST RSTB VDD VSS tg W=1u
+XZON OUTN VOCM RST RSTB VDD VSS tg W=1u
+XZOO OUTP OUTN RST RSTB VDD VSS tg W=1u
+XZCM CMC VBCM RST RSTB VDD VSS tg W=1u
+.ends integ2

@@ -1,0 +1,33 @@
+# Review table
+
+Each finding of the plan's design review (`design-review.md` of the specification's shared
+folder, R1-R13) and each case of the second review (issue 4), with the test, run or row that
+shows it and the issue that builds it. "Row" names a row of `signoff/tetdrift.toml` or of the
+locked `signoff/tetdrift.limits.toml`; its figure comes from the bench of the same name in
+`benches/`. Where a part is not built yet the row says so, and `signoff/pending` lists it.
+
+## Design review of the plan (R1-R13)
+
+| ID | Finding (short) | Shown by | Built in |
+|---|---|---|---|
+| R1 | Noise bench referral and DC path | `benches/noise.sp`: .noise source in series with OTA1's input, referral (Cs+Cr+Cp_S)/(2 Cs) from the netlist, noiseless DC path to VCMI, folded white term from a .ac bandwidth, kT/C from the netlist; prints its parts and `selfcheck_ratio`; locked row `noise` | issue 2 (this) |
+| R2 | OTA benches put the pMOS gates at VOCM | `benches/ota1_dc.sp`, `benches/ota1_offset.sp`: bench-side servo around VCMI; print `vicm_v` and `vsd_tail_v`; rows `ota1_gain`, `ota1_offset` | issue 2 |
+| R3 | Beta multiplier current spread | rows `bias_ib1_range` (IB1 at every corner, 0/27/125 C), `bias_itot`; every OTA bench instantiates `bias` | issue 2 |
+| R4 | Reset left capacitor-only nodes undefined | reset switches in `ip/integ1.spice`, `ip/integ2.spice` (inputs to VCMI, outputs to VOCM, CMC to VBCM), comparator reset by RSTN; `.ic` and 8 reset cycles in `benches/tetdrift_tb.inc`; row `cm_release` (`benches/cm_release.sp`) | issue 2 |
+| R5 | sinc3 mixes states across reset and mode changes | not built yet: decimator bench case (pending `decimator`) | issue 3 |
+| R6 | 256-bit window makes the model match flaky | not built yet: model bench (pending `model`); `mod_dc` already prints x1 at cycles 32 and 288 | issue 3 |
+| R7 | DAC selects could change while phase 2 closed | comparator strobed by P1 in `ip/tetdrift.spice`; selects gated by P2D in `ip/ctrl.spice`; rows `clk_*` (gaps, P-to-PD advance), `dac_order_*` (`benches/dac_order.sp`) | issue 2 |
+| R8 | Drift tool signed a drift one reading cannot reveal | not built yet (pending `drift-tool`) | issue 3 |
+| R9 | Rate table undefined outside its grid | not built yet (pending `aging-element`, `stress-table`) | issue 3 |
+| R10 | 50 mV anchor named no corner | not built yet (pending `aging-element`) | issue 3 |
+| R11 | OTA1 1/f budget needs ~1,000 um2 per device | areas and split in `ip/ota1.spice`; `benches/flicker.sp` (single-device .noise check of the kit's flicker constant); noise bench's `vn_ota_uv` | issue 2 |
+| R12 | OTA1 swing margin at 1.08 V | Ci1 = 16 pF in `ip/caps1.spice`; `ota1_dc.gain_swing_db` (gain at +-0.2 V per side), row `ota1_gain_swing` | issue 2 (model part: issue 3) |
+| R13 | No simulation-time budget | cost table in README.md; faults only on short benches (`bias_start`, `clk`, `cm_release`, `dac_order`) | issue 2 |
+
+## Second review of the plan (issue 4)
+
+| Case | Finding (short) | What was done | Shown by |
+|---|---|---|---|
+| 1 | Nothing holds OTA2's input common mode | held for the plan: with Cs2 bottoms only shorted in phase 2 and Cr2 bottoms shorted in phase 1, neither pair moves common-mode charge. Fixed: `ip/integ2.spice` puts both Cs2 bottoms on VOCM in phase 2 | row `ota2_icm` (`mod_dc.ota2_icm_err_mv`, the input CM of OTA2 against VCMI at the end of the 297-cycle run) |
+| 2 | Highest bias current never checked at the lowest supply | held for the plan: every row took ff at 1.32 V | rows `ota1_gain_ff_lowv`, `ota1_swing_ff_lowv`, `dc_mean_ff_lowv` (ff, 1.08 V, 125 C, bcs passives) |
+| 3 | 25-bit sinc3 wraps at positive full scale | held for the plan: 256^3 = 2^24 needs 26 signed bits with +1/-1 coding | not built yet: the rule (26-bit signed words; all-ones and all-zeros cases expecting +2^24 and -2^24) is written in the pending row `decimator` |
