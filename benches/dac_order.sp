@@ -5,10 +5,12 @@
 *   top_min_v, top_max_v  the extremes of the Cr top plates (summing nodes) of both integrators.
 .param vdd=1.2 vin=0.4 vcm=0.4 tm=0 ncyc=16
 .include tetdrift_tb.inc
-* reltol 1e-3 here (signoff's default is 1e-4): the whole modulator then takes about a third of the
-* time per cycle (review R13), and cm_release's figures moved by under 0.1 mV (lead's runs).
-.options reltol=1e-3
-.tran 1n {tstop} 0 20n
+* Gear at signoff's reltol 1e-4 with a looser truncation-error tolerance (trtol 100, default 7) and
+* a 200 ns step limit: the whole modulator takes about 4 s a cycle instead of 9 (review R13), and
+* cm_release's figures at tt stay within 0.1 mV of the default. Gear at reltol 2e-4 or 1e-3 and
+* trapezoidal integration stopped on 'Timestep too small' or rang (docs/notes/transient-cost.md).
+.options method=gear reltol=1e-4 trtol=100
+.tran 5n {tstop} 0 200n
 .control
 set wr_singlescale
 set wr_vecnames

@@ -66,18 +66,18 @@ XCAP sp cspb sn csnb sp crpb sn crnb gn outp gp outn caps1
 * switches on in phase 2 (EN = vdd, ENB = 0)
 XT2P sp gn vdd 0 vdd 0 tg W=4u
 XT2N sn gp vdd 0 vdd 0 tg W=4u
-XS2P cspb an vdd 0 vdd 0 tg W=4u
-XS2N csnb ap vdd 0 vdd 0 tg W=4u
+XS2P cspb an vdd 0 vdd 0 tg W=16u
+XS2N csnb ap vdd 0 vdd 0 tg W=16u
 XRPP crpb vrefp vdd 0 vdd 0 tg W=4u
 XRNN crnb vrefn vdd 0 vdd 0 tg W=4u
 * switches off in phase 2 (EN = 0, ENB = vdd): phase 1, the other DAC select, reset
 XT1P sp vcmi 0 vdd vdd 0 tg W=4u
 XT1N sn vcmi 0 vdd vdd 0 tg W=4u
-XS1P cspb ap 0 vdd vdd 0 tg W=4u
-XS1N csnb an 0 vdd vdd 0 tg W=4u
+XS1P cspb ap 0 vdd vdd 0 tg W=16u
+XS1N csnb an 0 vdd vdd 0 tg W=16u
 XRPN crpb vrefn 0 vdd vdd 0 tg W=4u
 XRNP crnb vrefp 0 vdd vdd 0 tg W=4u
-XRSH crpb crnb 0 vdd vdd 0 tg W=2u
+XRSH crpb crnb 0 vdd vdd 0 tg W=8u
 XZGP gp vcmi 0 vdd vdd 0 tg W=1u
 XZGN gn vcmi 0 vdd vdd 0 tg W=1u
 XZOP outp vocm 0 vdd vdd 0 tg W=1u
