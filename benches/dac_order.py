@@ -1,7 +1,8 @@
 """Figures of the dac_order bench (review R7), from the waveforms its deck wrote.
 
 Reads dac_order.txt in $SIGNOFF_DIR (or the folder given as the first argument): columns time,
-VDD, P2D, Q, DP, DN and the four summing nodes. Prints d_lag_ns, sel_idle_v, top_min_v, top_max_v.
+VDD, P2D, Q, DP, DN, the four summing nodes, CLK and BS. Prints d_lag_ns, sel_idle_v, top_min_v,
+top_max_v and bs_delay_ns.
 Exits non-zero when the file is missing, malformed or holds no P2D fall with a D edge after it.
 """
 import os
@@ -25,8 +26,8 @@ def main():
     with open(path) as stream:
         header = stream.readline().split()
         rows = [[float(word) for word in line.split()] for line in stream if line.strip()]
-    if len(header) != 10 or not rows or any(len(row) != 10 for row in rows):
-        sys.exit(f"dac_order: {path} does not hold the ten columns the deck writes")
+    if len(header) != 12 or not rows or any(len(row) != 12 for row in rows):
+        sys.exit(f"dac_order: {path} does not hold the twelve columns the deck writes")
     time, vdd, p2d, q, dp, dn = ([row[i] for row in rows] for i in range(6))
     tops = [[row[i] for row in rows] for i in range(6, 10)]
     half = vdd[-1] / 2
@@ -51,6 +52,14 @@ def main():
     print(f"sel_idle_v = {max(idle):.4f}")
     print(f"top_min_v = {min(min(v) for v in tops):.4f}")
     print(f"top_max_v = {max(max(v) for v in tops):.4f}")
+    # BS: each edge against the CLK rise before it (the pin table allows 40 ns).
+    clk, bs = [row[10] for row in rows], [row[11] for row in rows]
+    clk_rises = [t for t, sense in crossings(time, clk, half) if sense > 0]
+    delays = [edge - max(t for t in clk_rises if t <= edge)
+              for edge, _ in crossings(time, bs, half) if any(t <= edge for t in clk_rises)]
+    if not delays:
+        sys.exit("dac_order: BS has no edge after a CLK rise; the run shows nothing to judge")
+    print(f"bs_delay_ns = {max(delays) * 1e9:.3f}")
 
 
 if __name__ == "__main__":

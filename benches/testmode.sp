@@ -4,11 +4,11 @@
 .param vdd=1.2 vcm=0.4 vin=0.125 tm=1 ncyc=288
 .include tetdrift_tb.inc
 * Gear at signoff's reltol 1e-4 with a looser truncation-error tolerance (trtol 100, default 7) and
-* a 200 ns step limit: the whole modulator takes about 4 s a cycle instead of 9 (review R13), and
+* a 50 ns step limit: the whole modulator takes about 3.3 s a cycle instead of 9 (review R13), and
 * cm_release's figures at tt stay within 0.1 mV of the default. Gear at reltol 2e-4 or 1e-3 and
 * trapezoidal integration stopped on 'Timestep too small' or rang (docs/notes/transient-cost.md).
 .options method=gear reltol=1e-4 trtol=100
-.tran 5n {tstop} 0 200n
+.tran 5n {tstop} 0 50n
 .control
 save bs vdd clk
 run

@@ -10,19 +10,19 @@ locked `signoff/tetdrift.limits.toml`; its figure comes from the bench of the sa
 
 | ID | Finding (short) | Shown by | Built in |
 |---|---|---|---|
-| R1 | Noise bench referral and DC path | `benches/noise.sp`: .noise source in series with OTA1's input, referral (Cs+Cr+Cp_S)/(2 Cs) from the netlist, noiseless DC path to VCMI, folded white term from a .ac bandwidth, kT/C from the netlist; prints its parts and `selfcheck_ratio`; locked row `noise` | issue 2 (this) |
+| R1 | Noise bench referral and DC path | `benches/noise.sp`, rows `noise` and `noise_selfcheck`: .noise source in series with OTA1's input, referral (Cs+Cr+Cp_S)/(2 Cs) from the netlist, noiseless DC path to VCMI, folded white term from a .ac bandwidth, kT/C from the netlist; prints its parts and `selfcheck_ratio`; locked row `noise` | issue 2 (this) |
 | R2 | OTA benches put the pMOS gates at VOCM | `benches/ota1_dc.sp`, `benches/ota1_offset.sp`: bench-side servo around VCMI; print `vicm_v` and `vsd_tail_v`; rows `ota1_gain`, `ota1_offset` | issue 2 |
-| R3 | Beta multiplier current spread | rows `bias_ib1_range` (IB1 at every corner, 0/27/125 C), `bias_itot`; every OTA bench instantiates `bias` | issue 2 |
-| R4 | Reset left capacitor-only nodes undefined | reset switches in `ip/integ1.spice`, `ip/integ2.spice` (inputs to VCMI, outputs to VOCM, CMC to VBCM), comparator reset by RSTN; `.ic` and 8 reset cycles in `benches/tetdrift_tb.inc`; row `cm_release` (`benches/cm_release.sp`) | issue 2 |
+| R3 | Beta multiplier current spread | rows `bias_ib1_range` (IB1 at every corner, 0/27/125 C), `bias_itot`, `bias_start_1us`, `bias_start_10ms`, `bias_start_hold` (bias cell alone); planted fault `bias_startup_removed`; every OTA bench instantiates `bias` | issue 2 |
+| R4 | Reset left capacitor-only nodes undefined | reset switches in `ip/integ1.spice`, `ip/integ2.spice` (inputs to VCMI, outputs to VOCM, CMC to VBCM), comparator reset by RSTN; `.ic` and 8 reset cycles in `benches/tetdrift_tb.inc`; rows `cm_release_ota1`, `cm_release_ota2` (`benches/cm_release.sp`); planted fault `cmfb_reference_reversed` | issue 2 |
 | R5 | sinc3 mixes states across reset and mode changes | not built yet: decimator bench case (pending `decimator`) | issue 3 |
 | R6 | 256-bit window makes the model match flaky | not built yet: model bench (pending `model`); `mod_dc` already prints x1 at cycles 32 and 288 | issue 3 |
-| R7 | DAC selects could change while phase 2 closed | comparator strobed by P1 in `ip/tetdrift.spice`; selects gated by P2D in `ip/ctrl.spice`; rows `clk_*` (gaps, P-to-PD advance), `dac_order_*` (`benches/dac_order.sp`) | issue 2 |
+| R7 | DAC selects could change while phase 2 closed | comparator strobed by P1 in `ip/tetdrift.spice`; selects gated by P2D in `ip/ctrl.spice`; rows `clk_gap_min`, `clk_gap_max`, `clk_adv`, `clk_edge` (`benches/clk.sp`), `ctrl_gating` (`benches/cmp.sp`), `dac_order_lag`, `dac_sel_idle`, `dac_top_min`, `dac_top_max`, `bs_delay` (`benches/dac_order.sp`, whole modulator, 25 cycles at 0.8 FS); planted faults `clock_gap_removed` and `dac_select_ungated` | issue 2 |
 | R8 | Drift tool signed a drift one reading cannot reveal | not built yet (pending `drift-tool`) | issue 3 |
 | R9 | Rate table undefined outside its grid | not built yet (pending `aging-element`, `stress-table`) | issue 3 |
 | R10 | 50 mV anchor named no corner | not built yet (pending `aging-element`) | issue 3 |
-| R11 | OTA1 1/f budget needs ~1,000 um2 per device | areas and split in `ip/ota1.spice`; `benches/flicker.sp` (single-device .noise check of the kit's flicker constant); noise bench's `vn_ota_uv` | issue 2 |
+| R11 | OTA1 1/f budget needs ~1,000 um2 per device | areas and split in `ip/ota1.spice`; `benches/flicker.sp` (single-device .noise check of the kit's flicker constant), rows `flicker_pair`, `flicker_sink`, `flicker_load`; noise bench's `vn_ota_uv` | issue 2 |
 | R12 | OTA1 swing margin at 1.08 V | Ci1 = 16 pF in `ip/caps1.spice`; `ota1_dc.gain_swing_db` (gain at +-0.2 V per side), row `ota1_gain_swing` | issue 2 (model part: issue 3) |
-| R13 | No simulation-time budget | cost table in README.md; faults only on short benches (`bias_start`, `clk`, `cm_release`, `dac_order`) | issue 2 |
+| R13 | No simulation-time budget | cost table in README.md (measured runs); the four planted faults sit on short benches (`bias_start`, `clk`, `cm_release`, `cmp`); whole-modulator decks save only the nodes they read | issue 2 |
 
 ## Second review of the plan (issue 4)
 
