@@ -52,14 +52,20 @@ def main():
     print(f"sel_idle_v = {max(idle):.4f}")
     print(f"top_min_v = {min(min(v) for v in tops):.4f}")
     print(f"top_max_v = {max(max(v) for v in tops):.4f}")
-    # BS: each edge against the CLK rise before it (the pin table allows 40 ns).
+    # BS: each edge of the conversion against the CLK rise before it (the pin table allows 40 ns).
+    # The conversion's edges start at the first strobe after release (CLK's rise at 9.5 T, see
+    # tetdrift_tb.inc). An edge at release itself, where the SR latch takes the decision held
+    # since the last strobe, is not a conversion edge: its time after release is printed apart.
     clk, bs = [row[10] for row in rows], [row[11] for row in rows]
+    release, first_strobe = 9 / 512e3, 9.5 / 512e3
     clk_rises = [t for t, sense in crossings(time, clk, half) if sense > 0]
-    delays = [edge - max(t for t in clk_rises if t <= edge)
-              for edge, _ in crossings(time, bs, half) if any(t <= edge for t in clk_rises)]
+    bs_edges = [t for t, _ in crossings(time, bs, half)]
+    delays = [edge - max(t for t in clk_rises if t <= edge) for edge in bs_edges if edge > first_strobe]
     if not delays:
-        sys.exit("dac_order: BS has no edge after a CLK rise; the run shows nothing to judge")
+        sys.exit("dac_order: BS has no edge after the first strobe; the run shows nothing to judge")
     print(f"bs_delay_ns = {max(delays) * 1e9:.3f}")
+    at_release = [edge - release for edge in bs_edges if release <= edge <= first_strobe]
+    print(f"bs_release_ns = {at_release[0] * 1e9 if at_release else -1:.3f}")
 
 
 if __name__ == "__main__":

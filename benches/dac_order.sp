@@ -3,14 +3,17 @@
 *   d_lag_ns     the least time from P2D's fall to the next edge of D (the comparator's Q), >= 1 ns;
 *   sel_idle_v   the highest DAC select (DP, DN) while P2D is low, which must stay at VSS;
 *   top_min_v, top_max_v  the extremes of the Cr top plates (summing nodes) of both integrators;
-*   bs_delay_ns  the latest edge of the BS pin after the CLK rise before it (pin table: <= 40 ns).
+*   bs_delay_ns  the latest edge of the BS pin after the CLK rise before it, from the first strobe
+*                after release on (pin table: <= 40 ns); bs_release_ns, the time of a BS edge at
+*                release itself, where the latch takes the decision held since the last strobe
+*                (-1 when there is none).
 .param vdd=1.2 vin=0.4 vcm=0.4 tm=0 ncyc=16
 .include tetdrift_tb.inc
-* Gear at signoff's reltol 1e-4 with a looser truncation-error tolerance (trtol 100, default 7) and
-* a 50 ns step limit: the whole modulator takes about 3.3 s a cycle instead of 9 (review R13), and
-* cm_release's figures at tt stay within 0.1 mV of the default. Gear at reltol 2e-4 or 1e-3 and
-* trapezoidal integration stopped on 'Timestep too small' or rang (docs/notes/transient-cost.md).
-.options method=gear reltol=1e-4 trtol=100
+* Gear at signoff's reltol 1e-4 with a looser truncation-error tolerance (trtol 100, default 7), a
+* 50 ns step limit and gmin 1e-10 (default 1e-12): about 4 s a cycle instead of 6-9 (review R13).
+* Without the larger gmin these settings stopped on 'Timestep too small' at clock edges; with it
+* six short whole-modulator runs at the three corners ran (docs/notes/transient-cost.md).
+.options method=gear reltol=1e-4 trtol=100 gmin=1e-10
 .tran 5n {tstop} 0 50n
 .control
 set wr_singlescale
