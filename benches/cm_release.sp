@@ -3,12 +3,10 @@
 * 30 mV of VOCM. Prints cm1_mv and cm2_mv, the largest deviation of OTA1's and OTA2's output CM.
 .param vdd=1.2 vin=0.125 vcm=0.4 tm=0 ncyc=8
 .include tetdrift_tb.inc
-* Gear at signoff's reltol 1e-4 with a looser truncation-error tolerance (trtol 100, default 7), a
-* 50 ns step limit and gmin 1e-10 (default 1e-12): about 4 s a cycle instead of 6-9 (review R13).
-* Without the larger gmin these settings stopped on 'Timestep too small' at clock edges; with it
-* six short whole-modulator runs at the three corners ran (docs/notes/transient-cost.md).
-.options method=gear reltol=1e-4 trtol=100 gmin=1e-10
-.tran 5n {tstop} 0 50n
+* signoff's integration settings (gear, reltol 1e-4) with a 20 ns step limit. Looser settings ran
+* faster but stopped on 'Timestep too small' at clock edges more often; these stop too, less often
+* (docs/notes/transient-cost.md).
+.tran 5n {tstop} 0 20n
 .control
 save vdd vocm xdut.x1p xdut.x1n xdut.x2p xdut.x2n
 run
