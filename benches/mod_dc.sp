@@ -19,10 +19,11 @@ let puw = pavg*1e6
 echo "p_uw = $&puw"
 * OTA1's differential output (x1) at the ends of cycles 32 and 288 (review R6), and OTA2's input
 * common mode at the end of the window against VCMI (issue 4, case 1), in mV.
+let x1d = v(xdut.x1p) - v(xdut.x1n)
 let tx = t0 - 5n
-meas tran x1_32 find v(xdut.x1p,xdut.x1n) at=$&tx
+meas tran x1_32 find x1d at=$&tx
 let tx = t1 - 5n
-meas tran x1_288 find v(xdut.x1p,xdut.x1n) at=$&tx
+meas tran x1_288 find x1d at=$&tx
 let vcm2 = (v(xdut.xi2.gp) + v(xdut.xi2.gn))/2
 meas tran icm2_end find vcm2 at=$&tx
 let icm2_mv = (icm2_end - 0.2)*1e3

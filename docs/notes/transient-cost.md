@@ -19,8 +19,15 @@ Narrower test-mode mux switches (4 or 8 um instead of 16) did not remove them ei
 in six short runs each). Four option sets were then run on cm_release and dac_order at the three
 corners (six runs each): signoff's defaults with a 20 ns limit and the settings above with gmin
 raised to 1e-10 ran all six; a looser abstol/vntol or itl4 = 100 stopped in two or three.
-Fix: the whole-modulator decks run gear at signoff's reltol 1e-4 with trtol = 100 (default 7), a
-50 ns step limit and gmin = 1e-10 (default 1e-12): about 4 s a cycle, against about 6 s with the
-defaults and a 20 ns limit. gmin adds 1e-10 S across each junction: for the summing nodes, about
-0.1 nA at 0.2 V, an input-referred error near 0.05 mV (i / (2 Cs fs)). The root cause of the stops
-was not found; short block benches keep signoff's defaults.
+Those six runs were short (17 and 25 cycles): in the sign-off run that followed, nine of the ten
+297-cycle runs with those settings stopped too (after 10 to 100 cycles). Signoff's own settings
+(gear, reltol 1e-4, trtol 7) with a 20 ns limit ran 6 short runs and stopped once in 4 long ones
+seen so far (mod_dc at tt and 1.08 V after 134 cycles). Turning off the kit's GIDL model
+(swgidl) or its gate current (swigate) in a scratch copy of the model cards did not move the stop
+of the dac_order deck at 18.564 us; nor did removing the test-mode mux altogether (the node named
+in the message then became the clock buffer's xdut.xclk.ckb), so the named node is not the place.
+The digital cells alone (clkgen, ctrl, cmp) ran 307 cycles with the loose settings without a stop.
+State: not mended. The whole-modulator decks run signoff's settings with a 20 ns step limit (about
+6-8 s a cycle); a run that stops is a failed row and stands on signoff/pending with this note.
+Next step: find the element whose equations fail at the clock edge (bisect the analog cells with a
+fixed comparator input), rather than tuning the simulator further.
