@@ -28,6 +28,6 @@ locked `signoff/tetdrift.limits.toml`; its figure comes from the bench of the sa
 
 | Case | Finding (short) | What was done | Shown by |
 |---|---|---|---|
-| 1 | Nothing holds OTA2's input common mode | held for the plan: with Cs2 bottoms only shorted in phase 2 and Cr2 bottoms shorted in phase 1, neither pair moves common-mode charge. Fixed: `ip/integ2.spice` puts both Cs2 bottoms on VOCM in phase 2 | row `ota2_icm` (`mod_dc.ota2_icm_err_mv`, the input CM of OTA2 against VCMI at the end of the 297-cycle run) |
-| 2 | Highest bias current never checked at the lowest supply | held for the plan: every row took ff at 1.32 V | rows `ota1_gain_ff_lowv`, `ota1_swing_ff_lowv`, `dc_mean_ff_lowv` (ff, 1.08 V, 125 C, bcs passives) |
+| 1 | Nothing holds OTA2's input common mode | held for the plan: with Cs2 bottoms only shorted in phase 2 and Cr2 bottoms shorted in phase 1, neither pair moves common-mode charge. Fixed: `ip/integ2.spice` puts both Cs2 bottoms on VOCM in phase 2 | row `ota2_icm` (`mod_dc.ota2_icm_err_mv`, OTA2's input CM against VCMI at the end of the 297-cycle run): -0.61 / +0.73 / -0.29 mV at tt / ss_cold / ff_hot in the sign-off run of commit 439b6c3 (limit +-30 mV) |
+| 2 | Highest bias current never checked at the lowest supply | held for the plan: every row took ff at 1.32 V | rows `ota1_gain_ff_lowv` (75.1 dB, met), `ota1_swing_ff_lowv` (47.8 dB against 55: the case holds for this design, still open and on `signoff/pending`), `dc_mean_ff_lowv` (0.25, met) at ff, 1.08 V, 125 C, bcs passives, in the sign-off run of commit 439b6c3 |
 | 3 | 25-bit sinc3 wraps at positive full scale | held for the plan: 256^3 = 2^24 needs 26 signed bits with +1/-1 coding | not built yet: the rule (26-bit signed words; all-ones and all-zeros cases expecting +2^24 and -2^24) is written in the pending row `decimator` |
