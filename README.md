@@ -129,6 +129,11 @@ the whole CI's are from `/usr/bin/time -v bash .ci/run`.
 | mod_dc at ff, 1.08 V, 125 C | 2024 s | 2023 s | ran nearly alone at the end of the run |
 | whole CI (`bash .ci/run`) | 71 min 23 s | 343 min (20,561 s user + 41 s system) | over review R13's 200 CPU-minutes: on `signoff/pending` as `ci-cost` |
 
+The user commands, run in a fresh clone of commit 133ac29 on the same machine with four
+simulations side by side: `make modulator` printed a mean of +0.2500 FS and 197.8 uW in 1939 s
+(1936 s CPU), the same figures as signoff's tt run; `make testmode VCM=0.2,0.4,0.6 TEMP=125`
+printed +0.0000 at each level in 1802 s (5351 s CPU for the three runs).
+
 The ten whole-modulator runs (mod_dc at four conditions, testmode at six) are about nine tenths
 of the CPU time. Looser integration settings were 1.5-2 times faster but stopped on
 'Timestep too small' at clock edges (docs/notes/transient-cost.md).
