@@ -7,7 +7,7 @@ CAP ?= typ
 VCM ?= 0.2,0.4,0.6
 PYTHON ?= python3
 
-.PHONY: modulator testmode stress-table drift test help
+.PHONY: modulator testmode stress-table drift test help layout
 
 help:
 	@echo "make modulator CORNER=tt VDD=1.2 TEMP=27    whole transistor-level modulator, 0.25 FS DC input"
@@ -25,9 +25,22 @@ stress-table drift:
 	@echo "error: 'make $@' is not built yet (it comes with the aging element, see signoff/pending)" >&2; exit 2
 
 # The test command: the project's sign-off. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means every
-# failure is on signoff/pending, which is printed here.
-test:
+# failure is on signoff/pending, which is printed here. The drawn blocks' own configurations run
+# first (drc, lvs, pex on each block alone), then the whole specification on their extraction.
+test: layout
 	@echo "== signoff/pending (open items, each still run and printed by signoff) =="
 	@cat signoff/pending
+	@echo "== signoff run signoff/caps1.toml =="
+	signoff run signoff/caps1.toml
+	@echo "== signoff run signoff/cmfb1.toml =="
+	signoff run signoff/cmfb1.toml
 	@echo "== signoff run signoff/tetdrift.toml =="
 	signoff run signoff/tetdrift.toml
+
+# Layout of the first integrator's drawn cells (layout/integ1.py, the kit's PCells): GDS under
+# build/layout/, never committed; signoff/caps1.toml and signoff/cmfb1.toml check them.
+layout:
+	@mkdir -p build/layout
+	@for c in caps1 cmfb1; do \
+	  KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/integ1.py \
+	    -rd cell=$$c -rd out=build/layout/$$c.gds || exit 1; done

@@ -1,6 +1,8 @@
-clk bench: clkgen gaps, P-to-PD advance, edges and complement skew into 0.5 pF loads
-* clkgen alone, fed from {vdd}; CLK 512 kHz, 50 %, 1 ns edges from a bench pulse; 0.5 pF on
-* each of the eight outputs (the tg gate load the architecture budgets); 4 clock cycles.
+clk bench: clkgen gaps, P-to-PD advance, edges and complement skew into the real tg loads
+* clkgen alone, fed from {vdd}; CLK 512 kHz, 50 %, 1 ns edges from a bench pulse; each output
+* loaded with its real tg gate load in the modulator plus about half again for wiring (review C7;
+* gate loads in ip/clkgen.spice's header): P1, P2 80 fF; P1B, P2B 150 fF; P1D, P2D 170 fF;
+* P1DB, P2DB 330 fF. 4 clock cycles.
 * Figures (ns), over cycles 2-4, both phases and the complements mirrored:
 *   gap_min_ns, gap_max_ns: P1D falling through 10 % VDD to P2 rising through 10 % VDD, and P2D to P1;
 *     mirrored, P1DB rising through 90 % to P2B falling through 90 %, and P2DB to P1B.
@@ -15,14 +17,14 @@ VDD VDD 0 {vdd}
 VSS VSS 0 0
 VCLK CLK 0 PULSE(0 {vdd} 100n 1n 1n {per/2-1n} {per})
 XDUT VDD VSS CLK P1 P1B P1D P1DB P2 P2B P2D P2DB clkgen
-CL1 P1 0 0.5p
-CL2 P1B 0 0.5p
-CL3 P1D 0 0.5p
-CL4 P1DB 0 0.5p
-CL5 P2 0 0.5p
-CL6 P2B 0 0.5p
-CL7 P2D 0 0.5p
-CL8 P2DB 0 0.5p
+CL1 P1 0 80f
+CL2 P1B 0 150f
+CL3 P1D 0 170f
+CL4 P1DB 0 330f
+CL5 P2 0 80f
+CL6 P2B 0 150f
+CL7 P2D 0 170f
+CL8 P2DB 0 330f
 
 .control
 save v(vdd) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db)

@@ -3,13 +3,13 @@
 * 30 mV of VOCM. Prints cm1_mv and cm2_mv, the largest deviation of OTA1's and OTA2's output CM.
 .param vdd=1.2 vin=0.125 vcm=0.4 tm=0 ncyc=8
 .include tetdrift_tb.inc
-* signoff's integration settings (gear, reltol 1e-4) with a 20 ns step limit. Looser settings ran
-* faster but stopped on 'Timestep too small' at clock edges more often; these stop too, less often
-* (docs/notes/transient-cost.md).
-.tran 5n {tstop} 0 20n
+* Integration settings and the step limit tmax: benches/tetdrift_tb.inc.
+.tran 5n {tstop} 0 {tmax}
 .control
 save vdd vocm xdut.x1p xdut.x1n xdut.x2p xdut.x2n
-run
+.endc
+.include runmod.inc
+.control
 let cm1 = (v(xdut.x1p) + v(xdut.x1n))/2 - v(vocm)
 let cm2 = (v(xdut.x2p) + v(xdut.x2n))/2 - v(vocm)
 let e1 = 0

@@ -1,12 +1,18 @@
 cmp bench: comparator decisions and times, reset, and the ctrl selects gated by P2D
-* cmp with a bench clock standing for P1 (512 kHz, 50 %, 1 ns edges); inputs at CM = VDD/2.
-* Cycle 0: RSTN low, +200 mV differential: Q must stay 0. RSTN rises while CLK is low.
+* cmp strobed and reset through ctrl, as in the modulator: a bench clock CLK stands for P1 (512 kHz,
+* 50 %, 1 ns edges); ctrl gates it into STB (the comparator's strobe) and passes RSTN on as RSTB
+* only while P2 is high (review C2). Inputs at CM = VDD/2.
+* Cycle 0: RSTN low, +200 mV differential: STB must not pulse and Q must stay 0. RSTN rises at
+* CLK's fall (the benches' release, review R4); ctrl releases RSTB when P2 rises 7 ns later.
 * Cycles 1-4: +1 mV, -1 mV, +200 mV, -200 mV (INP - INN), changed in mid CLK-low.
-* ctrl is driven by Q/QB and bench P1D/P2D pulses (P2D high in the CLK-low half, falling 8 ns
-* before CLK rises; P1D high while CLK is high, delayed 3 ns); its outputs carry their loads.
+* Bench phases: P1D high while CLK is high, delayed 3 ns; P2 high in the CLK-low half from 7 ns after
+* CLK's fall to 11 ns before its rise, P2D from 10 ns after to 8 ns before (P2B the complement);
+* ctrl's outputs carry the real loads of the modulator (ip/ctrl.spice header).
 * Figures:
 *   errors: wrong decisions (Q sampled 20 ns before each next CLK rise; a decision with no Q or
-*     QB crossing counts too), plus 1 if Q rises above VDD/2 anywhere in the RSTN-low cycle.
+*     QB crossing counts too), plus 1 if Q rises above VDD/2 anywhere in the RSTN-low cycle, plus 1
+*     if STB rises above 10 % VDD while reset holds (to the release), plus 1 if Q rises above
+*     VDD/2 between the release and the first strobe after it (the first D after release is 0).
 *   t_1mv_ns: the slower decision at +1 mV and -1 mV, from CLK's 50 % crossing to the first of Q or
 *     QB crossing VDD/2. t_200mv_ns: likewise at +-200 mV.
 *   ctrl_errors: DP or DN above 10 % VDD (DPB or DNB below 90 %) from 3 ns after P2D's fall
@@ -25,7 +31,11 @@ VDDC VDDC 0 {vdd}
 VCLK CLK 0 PULSE(0 {vdd} {t0} 1n 1n {per/2-1n} {per})
 VP1D P1D 0 PULSE(0 {vdd} {t0+3n} 1n 1n {per/2-1n} {per})
 VP2D P2D 0 PULSE(0 {vdd} {t0+per/2+10n} 1n 1n {per/2-19n} {per})
-VRST RSTN 0 PWL(0 0 {t0+0.75*per} 0 {t0+0.75*per+1n} {vdd})
+* P2 is high from t = 0 (CLK low is phase 2, as in clkgen at the operating point), low from 11 ns
+* before each CLK rise to 7 ns after its fall
+VP2 P2 0 PULSE({vdd} 0 {t0-11n} 1n 1n {per/2+16n} {per})
+VP2B P2B 0 PULSE(0 {vdd} {t0-11n} 1n 1n {per/2+16n} {per})
+VRST RSTN 0 PWL(0 0 {t0+0.5*per} 0 {t0+0.5*per+1n} {vdd})
 VTM TM 0 0
 * differential input: changes at mid CLK-low before each cycle
 VDIF VD 0 PWL(0 0.2 {t0+0.75*per} 0.2 {t0+0.75*per+1n} 0.001 {t0+1.75*per} 0.001 {t0+1.75*per+1n} -0.001
@@ -34,22 +44,23 @@ VDIF VD 0 PWL(0 0.2 {t0+0.75*per} 0.2 {t0+0.75*per+1n} 0.001 {t0+1.75*per} 0.001
 VCM CM 0 {vdd/2}
 EINP INP CM VD 0 0.5
 EINN INN CM VD 0 -0.5
-XCMP VDDC VSS INP INN CLK RSTN Q QB cmp
-XCTL VDDL VSS Q QB P1D P2D TM RSTN DP DPB DN DNB SH SHB TMI TMIB RST RSTB BS ctrl
-CDP DP 0 0.2p
-CDPB DPB 0 0.2p
-CDN DN 0 0.2p
-CDNB DNB 0 0.2p
-CSH SH 0 0.2p
-CSHB SHB 0 0.2p
-CTMI TMI 0 0.5p
-CTMIB TMIB 0 0.5p
-CRST RST 0 0.5p
-CRSTB RSTB 0 0.5p
+XCMP VDDC VSS INP INN STB RSTB Q QB cmp
+XCTL VDDL VSS Q QB CLK P1D P2 P2B P2D TM RSTN DP DPB DN DNB SH SHB TMI TMIB RST RSTB BS STB ctrl
+* the real loads of ctrl's outputs in the modulator (ip/ctrl.spice header), with some margin
+CDP DP 0 40f
+CDPB DPB 0 40f
+CDN DN 0 40f
+CDNB DNB 0 40f
+CSH SH 0 50f
+CSHB SHB 0 50f
+CTMI TMI 0 150f
+CTMIB TMIB 0 150f
+CRST RST 0 60f
+CRSTB RSTB 0 60f
 CBS BS 0 1p
 
 .control
-save v(vdd) v(clk) v(p2d) v(q) v(qb) v(dp) v(dpb) v(dn) v(dnb) v(bs) i(vddc) i(vddl)
+save v(vdd) v(clk) v(p2d) v(q) v(qb) v(dp) v(dpb) v(dn) v(dnb) v(bs) v(stb) i(vddc) i(vddl)
 * 5 cycles: reset cycle and four decisions
 tran 20p 9865.625n 0 0.5n
 let vd = v(vdd)[0]
@@ -63,6 +74,18 @@ let cerr = 0
 * ---- reset cycle: Q stays low
 meas tran qmax max v(q) from=0 to=$&per
 if qmax > mid
+  let err = err + 1
+end
+* ---- no strobe while reset holds (review C2): STB low up to the release at CLK's fall
+let trel = t0 + per/2
+meas tran stbmax max v(stb) from=0 to=$&trel
+if stbmax > lo
+  let err = err + 1
+end
+* ---- the first D after release is 0: Q low from the release to the first strobe after it
+let tfs = t0 + per
+meas tran qrel max v(q) from=$&trel to=$&tfs
+if qrel > mid
   let err = err + 1
 end
 * ---- decisions: expected Q per cycle

@@ -1,8 +1,8 @@
 """Figures of the dac_order bench (review R7), from the waveforms its deck wrote.
 
 Reads dac_order.txt in $SIGNOFF_DIR (or the folder given as the first argument): columns time,
-VDD, P2D, Q, DP, DN, the four summing nodes, CLK and BS. Prints d_lag_ns, sel_idle_v, top_min_v,
-top_max_v and bs_delay_ns.
+VDD, P2D, Q, DP, DN, the four summing nodes, CLK, BS, P2, RSTB and STB. Prints d_lag_ns,
+sel_idle_v, top_min_v, top_max_v, bs_delay_ns, bs_release_ns and release_errors.
 Exits non-zero when the file is missing, malformed or holds no P2D fall with a D edge after it.
 """
 import os
@@ -26,8 +26,8 @@ def main():
     with open(path) as stream:
         header = stream.readline().split()
         rows = [[float(word) for word in line.split()] for line in stream if line.strip()]
-    if len(header) != 12 or not rows or any(len(row) != 12 for row in rows):
-        sys.exit(f"dac_order: {path} does not hold the twelve columns the deck writes")
+    if len(header) != 15 or not rows or any(len(row) != 15 for row in rows):
+        sys.exit(f"dac_order: {path} does not hold the fifteen columns the deck writes")
     time, vdd, p2d, q, dp, dn = ([row[i] for row in rows] for i in range(6))
     tops = [[row[i] for row in rows] for i in range(6, 10)]
     half = vdd[-1] / 2
@@ -66,6 +66,23 @@ def main():
     print(f"bs_delay_ns = {max(delays) * 1e9:.3f}")
     at_release = [edge - release for edge in bs_edges if release <= edge <= first_strobe]
     print(f"bs_release_ns = {at_release[0] * 1e9 if at_release else -1:.3f}")
+    # Review C2: reset is released only in phase 2, no strobe while it holds, Q = 0 until the first
+    # real strobe. RSTB's rises must fall where P2 is high; STB must not rise while RSTB is low.
+    p2, rstb, stb = ([row[i] for row in rows] for i in (12, 13, 14))
+    rstb_rises = [t for t, sense in crossings(time, rstb, half) if sense > 0]
+    stb_rises = [t for t, sense in crossings(time, stb, half) if sense > 0]
+    if len(rstb_rises) != 1 or not stb_rises:
+        sys.exit(f"dac_order: expected one rise of RSTB and strobes after it, found {len(rstb_rises)} "
+                 f"and {len(stb_rises)}; the run shows nothing to judge")
+    released = rstb_rises[0]
+    errors = 0
+    i = min(range(len(time)), key=lambda k: abs(time[k] - released))
+    errors += p2[i] < half
+    errors += sum(1 for t in stb_rises if t < released)
+    first = min(t for t in stb_rises if t > released)
+    errors += sum(1 for t in d_edges if released <= t < first)
+    print(f"release_ns = {(released - release) * 1e9:.3f}")
+    print(f"release_errors = {errors}")
 
 
 if __name__ == "__main__":

@@ -6,18 +6,21 @@
 *   bs_delay_ns  the latest edge of the BS pin after the CLK rise before it, from the first strobe
 *                after release on (pin table: <= 40 ns); bs_release_ns, the time of a BS edge at
 *                release itself, where the latch takes the decision held since the last strobe
-*                (-1 when there is none).
+*                (-1 when there is none);
+*   release_errors  review C2: 1 for each of RSTB (the integrators' and the comparator's reset,
+*                latched in ctrl) rising while P2 is low, STB (the strobe) rising while RSTB is
+*                low, and Q moving between the release and the first strobe after it.
 .param vdd=1.2 vin=0.4 vcm=0.4 tm=0 ncyc=16
 .include tetdrift_tb.inc
-* signoff's integration settings (gear, reltol 1e-4) with a 20 ns step limit. Looser settings ran
-* faster but stopped on 'Timestep too small' at clock edges more often; these stop too, less often
-* (docs/notes/transient-cost.md).
-.tran 5n {tstop} 0 20n
+* Integration settings and the step limit tmax: benches/tetdrift_tb.inc.
+.tran 5n {tstop} 0 {tmax}
 .control
 set wr_singlescale
 set wr_vecnames
-save vdd xdut.p2d xdut.q xdut.dp xdut.dn xdut.xi1.sp xdut.xi1.sn xdut.xi2.sp xdut.xi2.sn clk bs
-run
-wrdata dac_order.txt v(vdd) v(xdut.p2d) v(xdut.q) v(xdut.dp) v(xdut.dn) v(xdut.xi1.sp) v(xdut.xi1.sn) v(xdut.xi2.sp) v(xdut.xi2.sn) v(clk) v(bs)
+save vdd xdut.p2d xdut.q xdut.dp xdut.dn xdut.xi1.sp xdut.xi1.sn xdut.xi2.sp xdut.xi2.sn clk bs xdut.p2 xdut.rstb xdut.stb
+.endc
+.include runmod.inc
+.control
+wrdata dac_order.txt v(vdd) v(xdut.p2d) v(xdut.q) v(xdut.dp) v(xdut.dn) v(xdut.xi1.sp) v(xdut.xi1.sn) v(xdut.xi2.sp) v(xdut.xi2.sn) v(clk) v(bs) v(xdut.p2) v(xdut.rstb) v(xdut.stb)
 .endc
 .end

@@ -1,58 +1,72 @@
-* flicker: single-device check of the kit's 1/f noise at OTA1's sizes and currents (review R11)
-* One device of each kind, source at its rail, drain fed by an ideal current source at OTA1's tt
-* current (pair 25 uA, sink 39 uA, load 14.4 uA) and held at OTA1's Vds by a DC servo on the gate
-* (a 1 kOhm / 1 F filter, so the servo adds nothing above a millihertz). .noise from the gate
-* source, 1 Hz to 1 kHz, gives each device's own gate-referred noise (1/f dominated in this band);
-* vn_*_uv are its rms in uV. The input-referred parts scale sink and load by their gm over the
-* pair's: vn_sink_in_uv = vn_sink_uv gm_sink / gm_pair, and likewise for the load. The budget of
-* review R11 is pair 2.8, sinks 2.2, loads 1.4 uV at 125 C; currents here are the tt currents.
+* flicker: OTA1's 1/f noise per device, referred to its input, 1 Hz-1 kHz (review R11, C7)
+* OTA1 itself, fed by the bias cell at the corner and temperature of the run (review R3), in the
+* loop of ota1_dc at zero differential output: input common mode at VCMI = 0.2 V, differential
+* feedback from bench-side E sources, output common mode held at VOCM by a bench-side loop around
+* CMC. So every device carries the current and sits at the voltages it has in the OTA, and the
+* bench follows ip/ota1.spice's sizes by itself.
+* VNS, in series with the differential input, is the .noise input: the closed loop's transfer
+* from VNS to the differential output is H = A / (1 + A), flat over the band, and any output
+* noise divided by H is referred to the OTA's input. ngspice's totals plot holds each device's own
+* noise sources integrated over 1 Hz-1 kHz at the output; a device's PSP 'flicker' vector (the
+* first of the two that carry that name; the second, the edge transistor's, is zero with this
+* kit's cards: the six devices' first vectors add up to the total, printed as flicker_share) over
+* H is its 1/f noise at OTA1's input. One device each: XM1 (INP-side pair), XM3 (folding sink),
+* XM9 (pMOS load). Budget of review R11, at 125 C: pair 2.8, sink 2.2, load 1.4 uV.
+* Prints vn_pair_uv, vn_sink_in_uv, vn_load_in_uv, vn_in_uv (OTA1's whole input noise in the band,
+* 1/f and white, all devices), flicker_share (the six devices' 1/f over vn_in, in power), the
+* devices' gate areas in um2 (area_pair_um2, area_sink_um2, area_load_um2) and their currents
+* (id_pair_ua, id_sink_ua, id_load_ua).
 .param vdd=1.2
 VDD vdd 0 {vdd}
-* pair pMOS 220u/5u, Vsd 0.45 V
-Vgp gp gps dc 0 ac 1
-Ep gps vdd fp1 0 1
-Rp1 fp fp0 1k
-Cp1 fp0 0 1
-Ep0 fp1 0 vol='-20*(v(vdd)-v(fp0)-0.45)'
-XMP fp gp vdd vdd sg13_lv_pmos w=220u l=5u ng=22
-IP fp 0 25u
-* sink nMOS 120u/7.5u, Vds 0.27 V
-Vgn gn gns dc 0 ac 1
-En gns 0 fn1 0 1
-Rn1 fn fn0 1k
-Cn1 fn0 0 1
-En0 fn1 0 vol='0.3+20*(v(fn0)-0.27)'
-XMN fn gn 0 0 sg13_lv_nmos w=120u l=7.5u ng=12
-IN vdd fn 39u
-* load pMOS 130u/10u, Vsd 0.25 V
-Vgl gl gls dc 0 ac 1
-El gls vdd fl1 0 1
-Rl1 fl fl0 1k
-Cl1 fl0 0 1
-El0 fl1 0 vol='-20*(v(vdd)-v(fl0)-0.25)'
-XML fl gl vdd vdd sg13_lv_pmos w=130u l=10u ng=13
-IL fl 0 14.4u
+VDDA vdda 0 {vdd}
+VCMI vcmi 0 0.2
+VOCM vocm 0 {vdd/2}
+Xb vdd 0 ib1 ib2 bias
+* IB2 conducts into a bench-side pMOS diode (OTA2 is not in this bench).
+XD2 ib2 ib2 vdd vdd sg13_lv_pmos w=45u l=10u ng=5
+Xdut vdda 0 inp inn outp outn cmc ib1 vbcm ota1
+* Differential loop: Vin_diff = V(vnx) - Vout_diff, split about VCMI.
+VNS vnx 0 dc 0 ac 1
+Eod vod 0 outp outn 1
+Ep inp vcmi vnx vod 0.5
+En inn vcmi vod vnx 0.5
+* Output common-mode loop around CMC.
+Ecm cmc vbcm vol='(v(outp)+v(outn))/2-v(vocm)'
 .control
 op
-let rs = @n.xmn.nsg13_lv_nmos[gm]/@n.xmp.nsg13_lv_pmos[gm]
-let rl = @n.xml.nsg13_lv_pmos[gm]/@n.xmp.nsg13_lv_pmos[gm]
-set rsv = $&rs
-set rlv = $&rl
-noise v(fp) vgp dec 20 1 1k 1
-let vp = inoise_total*1e6
+let ip = @n.xdut.xm1.nsg13_lv_pmos[ids]*1e6
+let is = @n.xdut.xm3.nsg13_lv_nmos[ids]*1e6
+let il = @n.xdut.xm9.nsg13_lv_pmos[ids]*1e6
+let ap = @n.xdut.xm1.nsg13_lv_pmos[w]*@n.xdut.xm1.nsg13_lv_pmos[l]*1e12
+let as = @n.xdut.xm3.nsg13_lv_nmos[w]*@n.xdut.xm3.nsg13_lv_nmos[l]*1e12
+let al = @n.xdut.xm9.nsg13_lv_pmos[w]*@n.xdut.xm9.nsg13_lv_pmos[l]*1e12
+set ip_s = $&ip
+set is_s = $&is
+set il_s = $&il
+set ap_s = $&ap
+set as_s = $&as
+set al_s = $&al
+noise v(outp, outn) vns dec 20 1 1k 1
+setplot noise2
+let h = onoise_total / inoise_total
+let vp = onoise_total_n.xdut.xm1.nsg13_lv_pmos_flicker / h * 1e6
+let vs = onoise_total_n.xdut.xm3.nsg13_lv_nmos_flicker / h * 1e6
+let vl = onoise_total_n.xdut.xm9.nsg13_lv_pmos_flicker / h * 1e6
+let vp2 = onoise_total_n.xdut.xm2.nsg13_lv_pmos_flicker / h * 1e6
+let vs2 = onoise_total_n.xdut.xm4.nsg13_lv_nmos_flicker / h * 1e6
+let vl2 = onoise_total_n.xdut.xm10.nsg13_lv_pmos_flicker / h * 1e6
+let vin = inoise_total * 1e6
+let share = (vp^2 + vs^2 + vl^2 + vp2^2 + vs2^2 + vl2^2) / vin^2
 echo "vn_pair_uv = $&vp"
-noise v(fn) vgn dec 20 1 1k 1
-let vn = inoise_total*1e6
-let vni = vn*$rsv
-echo "vn_sink_uv = $&vn"
-echo "vn_sink_in_uv = $&vni"
-noise v(fl) vgl dec 20 1 1k 1
-let vl = inoise_total*1e6
-let vli = vl*$rlv
-echo "vn_load_uv = $&vl"
-echo "vn_load_in_uv = $&vli"
-echo "area_pair_um2 = 1100"
-echo "area_sink_um2 = 900"
-echo "area_load_um2 = 1300"
+echo "vn_sink_in_uv = $&vs"
+echo "vn_load_in_uv = $&vl"
+echo "vn_in_uv = $&vin"
+echo "flicker_share = $&share"
+echo "area_pair_um2 = $ap_s"
+echo "area_sink_um2 = $as_s"
+echo "area_load_um2 = $al_s"
+echo "id_pair_ua = $ip_s"
+echo "id_sink_ua = $is_s"
+echo "id_load_ua = $il_s"
 .endc
 .end

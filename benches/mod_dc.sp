@@ -3,14 +3,12 @@
 * mean power drawn from the supply and every reference (VREFP, VREFN, VCMI, VOCM) over that window.
 .param vdd=1.2 vin=0.125 vcm=0.4 tm=0 ncyc=288
 .include tetdrift_tb.inc
-* signoff's integration settings (gear, reltol 1e-4) with a 20 ns step limit. Looser settings ran
-* faster but stopped on 'Timestep too small' at clock edges more often; these stop too, less often
-* (docs/notes/transient-cost.md).
-.tran 5n {tstop} 0 20n
+* Integration settings and the step limit tmax: benches/tetdrift_tb.inc.
+.tran 5n {tstop} 0 {tmax}
 .control
 save bs vdd vrefp vcmi vocm vdd#branch vrefp#branch vrefn#branch vcmi#branch vocm#branch xdut.x1p xdut.x1n xdut.x2p xdut.x2n xdut.xi2.gp xdut.xi2.gn
-run
 .endc
+.include runmod.inc
 .include bitmean.inc
 .control
 let p = -(v(vdd)*vdd#branch + v(vrefp)*vrefp#branch + v(vcmi)*vcmi#branch + v(vocm)*vocm#branch)

@@ -62,7 +62,7 @@ ESELF gnx gm xk 0 0
 RK xk 0 45.5meg
 * --- caps1 in the phase-2 network (T = top plate) ---
 * ports: CSPT CSPB CSNT CSNB CRPT CRPB CRNT CRNB CIPT CIPB CINT CINB
-XCAP sp cspb sn csnb sp crpb sn crnb gn outp gp outn caps1
+XCAP sp cspb sn csnb sp crpb sn crnb gn outp gp outn 0 caps1
 * switches on in phase 2 (EN = vdd, ENB = 0)
 XT2P sp gn vdd 0 vdd 0 tg W=4u
 XT2N sn gp vdd 0 vdd 0 tg W=4u
@@ -80,8 +80,8 @@ XRNP crnb vrefp 0 vdd vdd 0 tg W=4u
 XRSH crpb crnb 0 vdd vdd 0 tg W=8u
 XZGP gp vcmi 0 vdd vdd 0 tg W=1u
 XZGN gn vcmi 0 vdd vdd 0 tg W=1u
-XZOP outp vocm 0 vdd vdd 0 tg W=1u
-XZON outn vocm 0 vdd vdd 0 tg W=1u
+XZOP outp vocm 0 vdd vdd 0 tg W=96u
+XZON outn vocm 0 vdd vdd 0 tg W=96u
 XZOO outp outn 0 vdd vdd 0 tg W=1u
 * --- bench-side, noiseless: input DC path and output CM loop ---
 RDCP gp vcmi 1meg noisy=0
@@ -99,7 +99,7 @@ VMSP msp 0 dc {vcmi} ac 1
 VMGN mgn 0 dc {vcmi} ac 1
 VMCSB mcsb an 0
 VMCRB mcrb vrefp 0
-XCAPM msp mcsb vcmi vcmi msp mcrb vcmi vcmi vcmi vcmi vcmi vcmi caps1
+XCAPM msp mcsb vcmi vcmi msp mcrb vcmi vcmi vcmi vcmi vcmi vcmi 0 caps1
 XT1PM msp vcmi 0 vdd vdd 0 tg W=4u
 XT2PM msp mgn vdd 0 vdd 0 tg W=4u
 .control

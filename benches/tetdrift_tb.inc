@@ -13,6 +13,16 @@
 .include ../ip/integ2.spice
 .include ../ip/tetdrift.spice
 .param tclk={1/512k} trel={9/512k} tstop={(9+ncyc)/512k+10n}
+* Transient settings of every whole-modulator deck (docs/notes/transient-cost.md): one place, so that
+* the decks agree and a reference run can override them with later .option and .param lines (the
+* last one wins): scripts/rundeck.py --reference runs signoff's reltol 1e-4 with a 20 ns limit.
+* First attempt: gear (signoff's [spice] options) at reltol 3e-4 with a 50 ns step limit: three
+* 129-cycle runs (mod_dc at tt and ff_hot, testmode at ss_cold, 0.6 V) ran through at about 3,000
+* iterations a cycle, where reltol 1e-3 stopped in three of four and reltol 1e-4 costs about 4,000.
+.option reltol=3e-4
+.param tmax=50n
+* tstop as a vector for the control blocks (benches/runmod.inc)
+.csparam tstopv={tstop}
 VDD vdd 0 {vdd}
 VREFP vrefp 0 1.0
 VREFN vrefn 0 0

@@ -15,8 +15,13 @@
 * Delay elements are inverters with long channels (the reason for L > 0.13 um): L = 1.5 um in
 * the P-to-PD chain (about 2.7 ns advance at tt), L = 2.5 um in the gap chain (about 6.3 ns gap at
 * tt; 6.3-7.4 ns over tt, ss_cold and ff_hot in benches/clk.sp, inside the 3-20 ns window).
-* Loads: each output drives up to about 0.5 pF of tg gates; the drivers give 10-90 % edges of
-* 0.41 ns into 0.5 pF at ss_cold (benches/clk.sp), leaving room under 2 ns for wiring and more gates.
+* Loads (review C7): P1 and P2 drive about 20 um of tg nMOS gates (integ1 and integ2 top plates,
+* cmfb1 and cmfb2), P1B and P2B twice that in pMOS; P1D and P2D drive the sampling switches, 48 um
+* of nMOS, P1DB and P2DB 96 um of pMOS: about 50, 100, 110 and 220 fF of gate with some wire.
+* Drivers nMOS 1.5 um, pMOS 3.5 um (a quarter of the first cut's, which was sized for 0.5 pF and
+* gave 0.1 ns edges: each sharp edge cost the whole-modulator transient timepoints and, with the
+* first integrator's switches, stops; docs/notes/transient-cost.md). benches/clk.sp loads each
+* output with its real gate load and holds the edges under 2 ns and the advance over 1 ns.
 .subckt clkgen VDD VSS CLK P1 P1B P1D P1DB P2 P2B P2D P2DB
 
 * ---- input buffer: CK (true) and CKB from the CLK pin; small input load on the pin
@@ -38,11 +43,11 @@ XMB1p A1 X1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1
 XMC1n P1N A1 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
 XMC1p P1N A1 VDD VDD sg13_lv_pmos w=3.5u l=0.13u ng=1 m=1
 XTC1 A1 P1T VDD VSS VDD VSS tg W=1.5u L=0.13u
-* output drivers: 0.5 pF each; nMOS 6 um, pMOS 14 um (pMOS about 2.3x for equal edges)
-XMD1an P1 P1N VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3 m=1
-XMD1ap P1 P1N VDD VDD sg13_lv_pmos w=14u l=0.13u ng=6 m=1
-XMD1bn P1B P1T VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3 m=1
-XMD1bp P1B P1T VDD VDD sg13_lv_pmos w=14u l=0.13u ng=6 m=1
+* output drivers for the real loads (see the header); pMOS about 2.3x the nMOS for equal edges
+XMD1an P1 P1N VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+XMD1ap P1 P1N VDD VDD sg13_lv_pmos w=3.5u l=0.13u ng=1 m=1
+XMD1bn P1B P1T VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+XMD1bp P1B P1T VDD VDD sg13_lv_pmos w=3.5u l=0.13u ng=1 m=1
 * P1D delay chain: three long-channel inverters (L = 1.5 um) and a fast squaring inverter, A1 -> E1D
 * (same polarity): PD starts to fall only after P is below 10 % of VDD, with > 1 ns to spare
 XME1an E1A A1 VSS VSS sg13_lv_nmos w=0.5u l=1.5u ng=1 m=1
@@ -57,10 +62,10 @@ XME1dp E1D E1C VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XMF1n D1N E1D VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
 XMF1p D1N E1D VDD VDD sg13_lv_pmos w=3.5u l=0.13u ng=1 m=1
 XTF1 E1D D1T VDD VSS VDD VSS tg W=1.5u L=0.13u
-XMH1an P1D D1N VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3 m=1
-XMH1ap P1D D1N VDD VDD sg13_lv_pmos w=14u l=0.13u ng=6 m=1
-XMH1bn P1DB D1T VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3 m=1
-XMH1bp P1DB D1T VDD VDD sg13_lv_pmos w=14u l=0.13u ng=6 m=1
+XMH1an P1D D1N VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+XMH1ap P1D D1N VDD VDD sg13_lv_pmos w=3.5u l=0.13u ng=1 m=1
+XMH1bn P1DB D1T VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+XMH1bp P1DB D1T VDD VDD sg13_lv_pmos w=3.5u l=0.13u ng=1 m=1
 * gap chain: from the P1D output node itself, five inversions -> F1 = NOT P1D, delayed by the gap:
 * a small input inverter (light load on P1D), three L = 2.5 um inverters, a fast output inverter
 XMJ1an J1A P1D VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
@@ -84,10 +89,10 @@ XMB2p A2 X2 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1
 XMC2n P2N A2 VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
 XMC2p P2N A2 VDD VDD sg13_lv_pmos w=3.5u l=0.13u ng=1 m=1
 XTC2 A2 P2T VDD VSS VDD VSS tg W=1.5u L=0.13u
-XMD2an P2 P2N VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3 m=1
-XMD2ap P2 P2N VDD VDD sg13_lv_pmos w=14u l=0.13u ng=6 m=1
-XMD2bn P2B P2T VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3 m=1
-XMD2bp P2B P2T VDD VDD sg13_lv_pmos w=14u l=0.13u ng=6 m=1
+XMD2an P2 P2N VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+XMD2ap P2 P2N VDD VDD sg13_lv_pmos w=3.5u l=0.13u ng=1 m=1
+XMD2bn P2B P2T VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+XMD2bp P2B P2T VDD VDD sg13_lv_pmos w=3.5u l=0.13u ng=1 m=1
 XME2an E2A A2 VSS VSS sg13_lv_nmos w=0.5u l=1.5u ng=1 m=1
 XME2ap E2A A2 VDD VDD sg13_lv_pmos w=1.2u l=1.5u ng=1 m=1
 XME2bn E2B E2A VSS VSS sg13_lv_nmos w=0.5u l=1.5u ng=1 m=1
@@ -99,10 +104,10 @@ XME2dp E2D E2C VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XMF2n D2N E2D VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
 XMF2p D2N E2D VDD VDD sg13_lv_pmos w=3.5u l=0.13u ng=1 m=1
 XTF2 E2D D2T VDD VSS VDD VSS tg W=1.5u L=0.13u
-XMH2an P2D D2N VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3 m=1
-XMH2ap P2D D2N VDD VDD sg13_lv_pmos w=14u l=0.13u ng=6 m=1
-XMH2bn P2DB D2T VSS VSS sg13_lv_nmos w=6u l=0.13u ng=3 m=1
-XMH2bp P2DB D2T VDD VDD sg13_lv_pmos w=14u l=0.13u ng=6 m=1
+XMH2an P2D D2N VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+XMH2ap P2D D2N VDD VDD sg13_lv_pmos w=3.5u l=0.13u ng=1 m=1
+XMH2bn P2DB D2T VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+XMH2bp P2DB D2T VDD VDD sg13_lv_pmos w=3.5u l=0.13u ng=1 m=1
 XMJ2an J2A P2D VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMJ2ap J2A P2D VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 XMJ2bn J2B J2A VSS VSS sg13_lv_nmos w=0.5u l=2.5u ng=1 m=1

@@ -1,5 +1,6 @@
 * cmp: StrongARM latch comparator plus NAND SR latch (the modulator's 1-bit quantizer).
-* Ports: VDD VSS INP INN (from OTA2's outputs, CM = VOCM = VDD/2), CLK (connected to P1),
+* Ports: VDD VSS INP INN (from OTA2's outputs, CM = VOCM = VDD/2), CLK (the strobe: ctrl's STB,
+*   which is P1 while not in reset, review C2),
 *   RSTN (low: Q = 0, QB = 1 whatever the latch does), Q QB (held from one CLK rise to the next).
 * Function: CLK low precharges the four internal nodes to VDD (no static current, tail off);
 * CLK's rise turns the tail on and the latch decides; the SR latch holds Q until the next rise.
@@ -27,6 +28,14 @@ XMP1 OUTA CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 XMP2 OUTB CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 XMP3 DI1 CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 XMP4 DI2 CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+
+* ---- latch output loads (review C1): the bare latch regenerated in about 0.1 ns, a hundred times
+* faster than the 10 ns decision budget, and that event, the fastest in the modulator, was where
+* most stops of the long transients fell (docs/notes/transient-cost.md). A 2/2 um nMOS gate on each
+* output (about 40 fF in inversion, equal on both sides) slows the decision at 1 mV to 1.6 ns at
+* tt and 4.5 ns at ss_cold (benches/cmp.sp), inside the budget.
+XCLA VSS OUTA VSS VSS sg13_lv_nmos w=2u l=2u ng=1 m=1
+XCLB VSS OUTB VSS VSS sg13_lv_nmos w=2u l=2u ng=1 m=1
 
 * ---- output inverters: equal, small loads on OUTA and OUTB; S, R go high on a decision
 XMBAn S OUTA VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1

@@ -16,7 +16,7 @@
 XOTA VDD VSS GP GN OUTP OUTN CMC IB VBCM ota1
 XCMFB VDD VSS OUTP OUTN CMC VOCM VBCM P1 P1B P2 P2B cmfb1
 * caps1 ports: CSPT CSPB CSNT CSNB CRPT CRPB CRNT CRNB CIPT CIPB CINT CINB (T = top plate)
-XCAP SP CSPB SN CSNB SP CRPB SN CRNB GN OUTP GP OUTN caps1
+XCAP SP CSPB SN CSNB SP CRPB SN CRNB GN OUTP GP OUTN VSS caps1
 * Input sampling switches, bottom plates, on the delayed phases, at mid-rail where a tg is at its
 * weakest: W = 16 um gives about 2.35 kOhm at ss_cold (1.08 V, 0 C), so Ron Cs = 4.7 ns, and
 * 0.27 kOhm at tt (tg Ron sweep, helper run of the first cut; W = 4 um read 9.4 kOhm at ss_cold).
@@ -38,11 +38,20 @@ XT1P SP VCMI P1 P1B VDD VSS tg W=4u
 XT1N SN VCMI P1 P1B VDD VSS tg W=4u
 XT2P SP GN P2 P2B VDD VSS tg W=4u
 XT2N SN GP P2 P2B VDD VSS tg W=4u
-* Reset switches (review R4); small, they only hold nodes.
+* Reset switches (review R4, C3): both OTA inputs to VCMI, the outputs to each other and to VOCM,
+* CMC to VBCM. With CMC pinned the sinks carry the replica's current, and the difference from
+* what the OTA needs flows through the output ties: the outputs sit off VOCM by the replica error
+* times (1 + gm_sink Ron), which the sense caps store and release adds back (review C3: 1 um ties,
+* about 38 kOhm at ss_cold, put OTA2 49 mV off). The ties are sized for gm_sink Ron <= 0.2 at
+* ss_cold (architecture): OTA1's sink gm is at most about 0.5 mS there, so Ron <= about 390 Ohm
+* at mid-rail, W = 96u (tg Ron x W is about 38 kOhm um at mid-rail, ss_cold; see the input
+* switches). Their junctions load the outputs (counted in the OTA's load: a few hundred fF against
+* Ci); their release kick is common mode and mostly cancels between the tg halves. The input ties,
+* the output short and the CMC pin carry no DC current: minimum size.
 XZGP GP VCMI RST RSTB VDD VSS tg W=1u
 XZGN GN VCMI RST RSTB VDD VSS tg W=1u
-XZOP OUTP VOCM RST RSTB VDD VSS tg W=1u
-XZON OUTN VOCM RST RSTB VDD VSS tg W=1u
+XZOP OUTP VOCM RST RSTB VDD VSS tg W=96u
+XZON OUTN VOCM RST RSTB VDD VSS tg W=96u
 XZOO OUTP OUTN RST RSTB VDD VSS tg W=1u
 XZCM CMC VBCM RST RSTB VDD VSS tg W=1u
 .ends integ1

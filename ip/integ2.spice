@@ -36,11 +36,20 @@ XT1P SP VCMI P1 P1B VDD VSS tg W=2u
 XT1N SN VCMI P1 P1B VDD VSS tg W=2u
 XT2P SP GN P2 P2B VDD VSS tg W=2u
 XT2N SN GP P2 P2B VDD VSS tg W=2u
-* Reset (review R4).
+* Reset switches (review R4, C3): both OTA inputs to VCMI, the outputs to each other and to VOCM,
+* CMC to VBCM. With CMC pinned the sinks carry the replica's current, and the difference from
+* what the OTA needs flows through the output ties: the outputs sit off VOCM by the replica error
+* times (1 + gm_sink Ron), which the sense caps store and release adds back (review C3: 1 um ties,
+* about 38 kOhm at ss_cold, put OTA2 49 mV off). The ties are sized for gm_sink Ron <= 0.2 at
+* ss_cold (architecture): OTA2's sink gm is at most about 0.12 mS there, so Ron <= about 1.6 k Ohm
+* at mid-rail, W = 24u (tg Ron x W is about 38 kOhm um at mid-rail, ss_cold; see the input
+* switches). Their junctions load the outputs (counted in the OTA's load: a few hundred fF against
+* Ci); their release kick is common mode and mostly cancels between the tg halves. The input ties,
+* the output short and the CMC pin carry no DC current: minimum size.
 XZGP GP VCMI RST RSTB VDD VSS tg W=1u
 XZGN GN VCMI RST RSTB VDD VSS tg W=1u
-XZOP OUTP VOCM RST RSTB VDD VSS tg W=1u
-XZON OUTN VOCM RST RSTB VDD VSS tg W=1u
+XZOP OUTP VOCM RST RSTB VDD VSS tg W=24u
+XZON OUTN VOCM RST RSTB VDD VSS tg W=24u
 XZOO OUTP OUTN RST RSTB VDD VSS tg W=1u
 XZCM CMC VBCM RST RSTB VDD VSS tg W=1u
 .ends integ2

@@ -7,9 +7,16 @@ do in signoff. Each run has its own folder under build/make/ and one ngspice thr
 
     python3 scripts/rundeck.py modulator --corner ss --vdd 1.08 --temp 0
     python3 scripts/rundeck.py testmode --vcm 0.2,0.4,0.6 --temp 125
+    python3 scripts/rundeck.py modulator --corner ss --vdd 1.08 --temp 0 --res wcs --cap wcs --reference
+
+--reference runs the deck at signoff's reltol 1e-4 with a 20 ns step limit instead of the
+whole-modulator decks' own settings (benches/tetdrift_tb.inc): the reference of the accuracy check
+of those settings (docs/notes/transient-cost.md). Each run also prints its Newton iterations a
+cycle (benches/costs.py) and its bits.
 """
 import argparse
 import concurrent.futures
+import importlib.util
 import os
 import re
 import subprocess
@@ -63,7 +70,15 @@ def leaf_cells():
     return [ROOT / library["schematic"].format(cell=cell) for cell in library["cells"]]
 
 
-def run(deck, process, res, cap, vdd, temp, params, tag):
+def costs_of(text):
+    """Iterations and timepoints a cycle, by benches/costs.py's reading of a run's log."""
+    spec = importlib.util.spec_from_file_location("costs", ROOT / "benches/costs.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.per_cycle(text)
+
+
+def run(deck, process, res, cap, vdd, temp, params, tag, reference=False):
     """One ngspice run; returns (figures, elapsed seconds, log path). Raises RuntimeError on a failed run."""
     pdk = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
     models = pdk / "libs.tech/ngspice/models"
@@ -83,6 +98,8 @@ def run(deck, process, res, cap, vdd, temp, params, tag):
     lines += [f'.include "{path}"' for path in leaf_cells()]
     lines += [f'.include "{ROOT / "benches" / (deck + ".sp")}"', f".param vdd={vdd:g}"]
     lines += [f".param {name}={value:g}" for name, value in params.items()]
+    if reference:
+        lines += [".option reltol=1e-4 trtol=7", ".param tmax=20n"]
     (folder / "run.sp").write_text("\n".join(lines + [".end"]) + "\n")
     start = time.monotonic()
     with open(folder / "run.log", "w") as log:
@@ -91,11 +108,21 @@ def run(deck, process, res, cap, vdd, temp, params, tag):
     elapsed = time.monotonic() - start
     text = (folder / "run.log").read_text(errors="replace")
     bad = [line for line in text.split("\n")
-           if re.search(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|Unable to open", line)]
+           if re.search(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Unable to open", line)]
     figures = {m[1]: float(m[2]) for m in re.finditer(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text)}
+    # benches/runmod.inc runs again when an attempt stops: the run failed only if every attempt did.
+    stops = [line for line in text.split("\n") if "Timestep too small" in line]
+    if len(stops) >= figures.get("attempts", 1):
+        bad += stops
     if done.returncode or bad or "mean" not in figures:
         reason = bad[0].strip() if bad else f"exit code {done.returncode}" if done.returncode else "no mean printed"
         raise RuntimeError(f"{tag}: ngspice failed ({reason}); see {(folder / 'run.log').relative_to(ROOT)}")
+    try:
+        figures.update({f"{name}_per_cycle": value for name, value in costs_of(text).items()})
+    except ValueError as error:
+        raise RuntimeError(f"{tag}: {error}; see {(folder / 'run.log').relative_to(ROOT)}") from None
+    bits = re.search(r'(?m)^"?bits: ([01 ]+)"?\s*$', text)
+    figures["bits"] = bits[1].split() if bits else []
     return figures, elapsed, folder / "run.log"
 
 
@@ -108,6 +135,7 @@ def main():
     parser.add_argument("--res", default="typ")
     parser.add_argument("--cap", default="typ")
     parser.add_argument("--vcm", default="0.2,0.4,0.6")
+    parser.add_argument("--reference", action="store_true", help="signoff's reltol 1e-4, 20 ns step limit")
     args = parser.parse_args()
     try:
         process = choice("CORNER", args.corner, PROCESSES)
@@ -120,22 +148,29 @@ def main():
     warn_outside("TEMP", temp, TEMP_RANGE, "C")
     for level in levels:
         warn_outside("VCM", level, VCM_RANGE, "V")
-    name = f"{process}_{vdd:g}V_{temp:g}C_{res}_{cap}"
+    name = f"{process}_{vdd:g}V_{temp:g}C_{res}_{cap}" + ("_reference" if args.reference else "")
     try:
         if args.bench == "modulator":
-            figures, elapsed, log = run("mod_dc", process, res, cap, vdd, temp, {}, f"modulator_{name}")
+            figures, elapsed, log = run("mod_dc", process, res, cap, vdd, temp, {}, f"modulator_{name}",
+                                        args.reference)
             print(f"modulator at {process}, {vdd:g} V, {temp:g} C (res {res}, cap {cap}), 0.25 FS DC input:")
             print(f"  bitstream mean  {figures['mean']:+.4f} FS (0.25 applied; cycles 33-288 after release)")
             print(f"  power           {figures.get('p_uw', float('nan')):.1f} uW")
+            print(f"  cost            {figures['iterations_per_cycle']:.0f} Newton iterations and "
+                  f"{figures['accepted_per_cycle']:.0f} accepted timepoints a cycle, "
+                  f"{figures.get('attempts', 1):g} attempt(s)")
             print(f"  elapsed         {elapsed:.0f} s   (log: {log.relative_to(ROOT)})")
+            print(f"  bits 33-288     {''.join(figures['bits'])}")
         else:
             with concurrent.futures.ThreadPoolExecutor(len(levels)) as pool:
                 jobs = [pool.submit(run, "testmode", process, res, cap, vdd, temp, {"vcm": level},
-                                    f"testmode_{name}_vcm{level:g}") for level in levels]
+                                    f"testmode_{name}_vcm{level:g}", args.reference) for level in levels]
                 results = [job.result() for job in jobs]
             print(f"test mode at {process}, {vdd:g} V, {temp:g} C (res {res}, cap {cap}): bitstream mean, cycles 33-288")
             print("  " + "".join(f"{'VCM=' + format(level, 'g') + ' V':>14}" for level in levels))
             print("  " + "".join(f"{figures['mean']:>+14.4f}" for figures, _, _ in results))
+            print("  " + "".join(f"{figures['iterations_per_cycle']:>10.0f} it/c" for figures, _, _ in results)
+                  + "   (Newton iterations a cycle)")
             print(f"  elapsed {max(e for _, e, _ in results):.0f} s (runs side by side)")
     except RuntimeError as error:
         sys.exit(f"error: {error}")

@@ -1,0 +1,54 @@
+"""Cost of a whole-modulator transient, from ngspice's own counts (review C1, R13).
+
+Run by signoff after each run of a whole-modulator deck (post = ...). Reads run.log in
+$SIGNOFF_DIR (or the folder given as the first argument): the deck prints `cycles = N` (the clock
+cycles it simulated, reset included) and, after each transient it ran, ngspice's `rusage all`
+report ("Transient iterations = ...", "Accepted timepoints = ...", "Rejected timepoints = ...").
+Prints the Newton iterations, accepted and rejected timepoints a cycle; counts, not seconds, so
+they are the same from run to run on any machine.
+Exits non-zero when a count or the cycle count is missing: a cost that can't be read is no pass.
+"""
+import os
+import re
+import sys
+
+COUNTS = {
+    "iterations": r"^Transient iterations\s*=\s*(\d+)\s*$",
+    "accepted": r"^Accepted timepoints\s*=\s*(\d+)\s*$",
+    "rejected": r"^Rejected timepoints\s*=\s*(\d+)\s*$",
+}
+
+
+def per_cycle(text):
+    """Iterations, accepted and rejected timepoints a cycle from a run's log text.
+
+    Raises ValueError when the cycle count or one of ngspice's counts is missing."""
+    cycles = re.findall(r"^cycles\s*=\s*([0-9.eE+-]+)\s*$", text, flags=re.M)
+    if len(cycles) != 1 or float(cycles[0]) <= 0:
+        raise ValueError(f"the log must hold one line 'cycles = N' (found {len(cycles)})")
+    cycles = float(cycles[0])
+    result = {}
+    for name, pattern in COUNTS.items():
+        found = [int(v) for v in re.findall(pattern, text, flags=re.M)]
+        if not found:
+            raise ValueError(f"no '{name}' count of ngspice's rusage report in the log")
+        # ngspice's counts are cumulative over the analyses of one session: the last report counts
+        # every attempt the deck made (benches/runmod.inc runs another when one stops).
+        result[name] = found[-1] / cycles
+    return result
+
+
+def main():
+    folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    path = os.path.join(folder, "run.log")
+    try:
+        costs = per_cycle(open(path, errors="replace").read())
+    except (OSError, ValueError) as err:
+        sys.exit(f"costs: {path}: {err}")
+    print(f"iter_per_cycle = {costs['iterations']:.1f}")
+    print(f"points_per_cycle = {costs['accepted']:.1f}")
+    print(f"rejected_per_cycle = {costs['rejected']:.1f}")
+
+
+if __name__ == "__main__":
+    main()

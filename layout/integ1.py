@@ -1,0 +1,306 @@
+# layout/integ1.py: draws the first integrator's leaf cells, caps1 and cmfb1, with the kit's
+# PCells (klayout.db), straight wires at hand-written coordinates (um). No router, no generator.
+# Run (one cell a run; `make layout` runs both):
+#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/integ1.py \
+#       -rd cell=caps1 -rd out=build/layout/caps1.gds
+# `-rd cell=png -rd out=docs/layout-integ1.png` draws both and writes the datasheet's picture
+# (docs/layout-integ1.png is made so). Ports are labelled on metal in the top cell, named as in
+# ip/<cell>.spice; caps1's dummies are on a net labelled VSS, caps1's VSS port.
+import pya
+
+LY = pya.Layout()
+LY.dbu = 0.001
+LIB = "SG13_dev"
+
+# GDS layers of SG13G2: (drawing, pin); text goes on the pin layer too (Magic reads it as a port).
+L = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
+     "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
+     "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+     "TopVia2": (133, 0), "TopMetal2": (134, 0), "NWell": (31, 0)}
+PIN = {"Metal1": (8, 2), "Metal2": (10, 2), "Metal3": (30, 2), "Metal4": (50, 2),
+       "Metal5": (67, 2), "TopMetal1": (126, 2), "TopMetal2": (134, 2)}
+# Via size, space and the least enclosure by the metal below and above (kit rules Vn, TV1, TV2).
+VIA = {"Via1": (0.19, 0.29, "Metal1", "Metal2", 0.05), "Via2": (0.19, 0.29, "Metal2", "Metal3", 0.05),
+       "Via3": (0.19, 0.29, "Metal3", "Metal4", 0.05), "Via4": (0.19, 0.29, "Metal4", "Metal5", 0.05),
+       "TopVia1": (0.42, 0.42, "Metal5", "TopMetal1", 0.42), "TopVia2": (0.9, 1.06, "TopMetal1", "TopMetal2", 0.5)}
+
+
+def li(name, table=L):
+    return LY.layer(*table[name])
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    cell.shapes(li(layer)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def vias(cell, via, x1, y1, x2, y2):
+    """Fill the box with an array of `via` (at least one), metal above and below covering it."""
+    size, space, _, _, enc = VIA[via]
+    pitch = size + space
+    nx = max(1, int((x2 - x1 - 2 * enc - size) / pitch + 1e-9) + 1)
+    ny = max(1, int((y2 - y1 - 2 * enc - size) / pitch + 1e-9) + 1)
+    x0 = (x1 + x2) / 2 - ((nx - 1) * pitch + size) / 2
+    y0 = (y1 + y2) / 2 - ((ny - 1) * pitch + size) / 2
+    for i in range(nx):
+        for j in range(ny):
+            x, y = round((x0 + i * pitch) / 0.005) * 0.005, round((y0 + j * pitch) / 0.005) * 0.005
+            box(cell, via, x, y, x + size, y + size)
+
+
+def stack(cell, x, y, lo, hi):
+    """Via stack centred at (x, y) from metal `lo` up to metal `hi`, with pads on each level."""
+    order = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
+             "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
+    pad = {"Metal1": 0.5, "Metal2": 0.5, "Metal3": 0.5, "Metal4": 0.5, "Metal5": 1.3,
+           "TopMetal1": 1.9, "TopMetal2": 2.0}
+    seq = order[order.index(lo):order.index(hi) + 1]
+    for name in seq:
+        if name in pad:
+            h = pad[name] / 2
+            if name == "Metal5" and "TopVia1" not in seq:
+                h = 0.25
+            if name == "TopMetal1" and "TopVia1" in seq:
+                h = max(h, 0.63)
+            box(cell, name, x - h, y - h, x + h, y + h)
+        else:
+            s = VIA[name][0] / 2
+            box(cell, name, x - s, y - s, x + s, y + s)
+
+
+def label(cell, layer, x1, y1, x2, y2, name):
+    """A port: pin shape and text on the metal's pin layer, over drawn metal."""
+    box(cell, layer, x1, y1, x2, y2)
+    cell.shapes(li(layer, PIN)).insert(pya.DBox(x1, y1, x2, y2))
+    cell.shapes(li(layer, PIN)).insert(pya.DText(name, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
+
+
+def pcell(name, **params):
+    c = LY.create_cell(name, LIB, {k: v for k, v in params.items()})
+    if c is None:
+        raise SystemExit("error: the kit's PCell library has no %s" % name)
+    return c
+
+
+def place(top, c, x, y):
+    top.insert(pya.DCellInstArray(c.cell_index(), pya.DTrans(x, y)))
+
+
+# ---------------------------------------------------------------------------------------------
+# caps1: 40 unit cap_cmim (w = l = 25.77 um, 1.000 pF) in a 10 x 4 array, a ring of 32 dummy units.
+# Placement (column 0-9, row 0-3; S Cs, R Cr, I Ci):
+#     row 3:  I+ I+ I+ I+ I+ I+ I+ I+ I+ I+        Side P (Cs+, Cr+ and Ci+ tops meet at the OTA's
+#     row 2:  I+ I+ I+ S+ R+ R+ S+ I+ I+ I+        INN input in phase 2) in the upper half, side N
+#     row 1:  I- I- I- S- R- R- S- I- I- I-        in the lower half, the array point-symmetric
+#     row 0:  I- I- I- I- I- I- I- I- I- I-        with P and N exchanged.
+# Cs and Cr in the centre: each side's Cs and Cr share one centroid (the full-scale ratio Cr/Cs is
+# common-centroid); each side's Ci is around them, its centroid half a row (14 um) from its Cs's;
+# + and - sit one row apart. Each unit has the same neighbours' edges (dummies outside), so the
+# perimeter term matches as well as the area term.
+# Wiring: over each column, TopMetal2 tracks (TopVia2 onto a net's top plates) run from side P's
+# units up, and from side N's down, to TopMetal1 buses over and under the array; under each
+# column, Metal4 tracks (Via4 up to the bottom plates) run the same ways to Metal3 buses between
+# them. So no track crosses the other side's plates, and each net is one bus on one side of the
+# array, no longer than its tracks need. Dummy plates go to VSS (buses on both sides, joined
+# through the dummy columns). Ports are labelled on the buses.
+# (A first cut had every capacitor point-symmetric, Ci+ and Ci- interleaved; its buses ran on both
+# sides of the array, joined around it, and the summing nodes carried more wiring:
+# docs/notes/caps1-summing-parasitics.md.)
+UNIT = 25.77
+PITCH = 28.0          # 25.77 MIM + 2 x 0.6 Metal5 enclosure + 1.03 Metal5 space (>= 0.6, wide metal)
+NCOL, NROW = 10, 4
+SLOT = [5.0, 12.7, 20.4]              # track centres across a unit: 2 um tracks, 5.7 um apart
+SLOTOF = {"CIP": 0, "CIN": 0, "CSP": 1, "CSN": 1, "CRP": 1, "CRN": 1, "VSS": 2}
+UP = ["CIPT", "CSPT", "CRPT", "VSS"]  # top-plate buses above, nearest first; below: the N ones
+DOWN = ["CINT", "CSNT", "CRNT", "VSS"]
+BUS_W, BUS_P = 2.0, 4.0
+
+
+def caps1_plan():
+    """Net of each unit: {(col, row): 'CSP' ...}; dummies are the ring at col -1, NCOL and row -1, NROW."""
+    centre = {(3, 2): "CSP", (4, 2): "CRP", (5, 2): "CRP", (6, 2): "CSP",
+              (3, 1): "CSN", (4, 1): "CRN", (5, 1): "CRN", (6, 1): "CSN"}
+    plan = {}
+    for c in range(-1, NCOL + 1):
+        for r in range(-1, NROW + 1):
+            if c in (-1, NCOL) or r in (-1, NROW):
+                plan[(c, r)] = "DUM"
+            else:
+                plan[(c, r)] = centre.get((c, r), "CIP" if r >= 2 else "CIN")
+    for (c, r), n in plan.items():                         # P and N exchanged by point symmetry
+        m = plan[(NCOL - 1 - c, NROW - 1 - r)]
+        assert m == n.replace("P", "#").replace("N", "P").replace("#", "N"), (c, r)
+    return plan
+
+
+def caps1():
+    top = LY.create_cell("caps1")
+    unit = pcell("cmim", w="25.77u", l="25.77u")
+    plan = caps1_plan()
+    for n, v in {"CSP": 2, "CSN": 2, "CRP": 2, "CRN": 2, "CIP": 16, "CIN": 16, "DUM": 32}.items():
+        assert list(plan.values()).count(n) == v, n
+    ux = lambda c: (c + 1) * PITCH
+    uy = lambda r: (r + 1) * PITCH
+    ybot_arr, ytop_arr = -0.6, uy(NROW) + UNIT + 0.6
+    xl, xr = ux(-1) - 0.6, ux(NCOL) + UNIT + 0.6
+    # bus centres (TopMetal1 for top plates, Metal3 for bottom plates between them), by side
+    tbus, bbus, span = {}, {}, {}
+    for k, (tn, sign, y0) in enumerate([(n, 1, ytop_arr) for n in UP] + [(n, -1, ybot_arr) for n in DOWN]):
+        i = k % 4
+        tbus[(tn, sign)] = y0 + sign * (8.0 + i * BUS_P)
+        bbus[(tn, sign)] = y0 + sign * (8.0 + i * BUS_P + BUS_P / 2)
+    for (c, r), n in plan.items():
+        place(top, unit, ux(c), uy(r))
+    for c in range(-1, NCOL + 1):
+        for sign in (1, -1):
+            units = {}
+            for r in range(-1, NROW + 1):
+                n = plan[(c, r)]
+                if n == "DUM":                    # dummy columns: one VSS track, both ways
+                    if c in (-1, NCOL) or (r == NROW) == (sign == 1):
+                        units.setdefault("VSS", []).append(r)
+                elif (n[-1] == "P") == (sign == 1):
+                    units.setdefault(n + "T", []).append(r)
+            for tn, rows in units.items():
+                xs = ux(c) + SLOT[SLOTOF[tn.rstrip("T")]]
+                span.setdefault((tn, sign), []).append(xs)
+                yt, yb = tbus[(tn, sign)], bbus[(tn, sign)]
+                yfar = uy(min(rows)) + 0.5 if sign == 1 else uy(max(rows)) + UNIT - 0.5
+                # top plates: TopMetal2 from the far plate to the TopMetal1 bus
+                box(top, "TopMetal2", xs - 1.0, yt + sign, xs + 1.0, yfar)
+                vias(top, "TopVia2", xs - 1.0, yt - 1.0, xs + 1.0, yt + 1.0)
+                # bottom plates: Metal4 under the same slot to the Metal3 bus
+                box(top, "Metal4", xs - 1.0, yb + sign, xs + 1.0, yfar)
+                vias(top, "Via3", xs - 1.0, yb - 1.0, xs + 1.0, yb + 1.0)
+                for r in rows:
+                    vias(top, "TopVia2", xs - 1.0, uy(r) + 1.0, xs + 1.0, uy(r) + UNIT - 1.0)
+                    vias(top, "Via4", xs - 1.0, uy(r) + 0.5, xs + 1.0, uy(r) + UNIT - 0.5)
+    # buses, each as long as its tracks need (at least 8 um, for the label), labelled at its left end
+    for (tn, sign), xs in span.items():
+        x0, x1 = min(xs) - 1.0, max(max(xs) + 1.0, min(xs) + 7.0)
+        yt, yb = tbus[(tn, sign)], bbus[(tn, sign)]
+        box(top, "TopMetal1", x0, yt - BUS_W / 2, x1, yt + BUS_W / 2)
+        box(top, "Metal3", x0, yb - BUS_W / 2, x1, yb + BUS_W / 2)
+        if tn != "VSS":
+            label(top, "TopMetal1", x0, yt - BUS_W / 2, x0 + 4.0, yt + BUS_W / 2, tn)
+            label(top, "Metal3", x0, yb - BUS_W / 2, x0 + 4.0, yb + BUS_W / 2, tn[:-1] + "B")
+        elif sign == -1:
+            label(top, "TopMetal1", x0, yt - BUS_W / 2, x0 + 4.0, yt + BUS_W / 2, "VSS")
+        # VSS: the left dummy column's Metal4 track meets the TopMetal1 VSS bus in a via stack
+        if tn == "VSS":
+            stack(top, ux(-1) + SLOT[SLOTOF["VSS"]], yt, "Metal4", "TopMetal1")
+    return top
+
+
+# ---------------------------------------------------------------------------------------------
+# cmfb1: 8 minimum transmission gates in one row (nMOS below, pMOS above in one NWell), a ptap1
+# strip (VSS) under them and an ntap1 strip (VDD) over them; Metal3 buses above the row carry the
+# nine signal nets to the four cap_cmim above: CSP, CRP, CRN, CSN from left to right, + and -
+# sides mirrored. Switch columns (2 um pitch): S1-S4 (phase 1) left, S5-S8 (phase 2) right, so each
+# phase's gates join on one Metal1 line. Each switch's A and B go up on Metal2 to their buses.
+SW = [("BP", "VOCM"), ("TP", "VBCM"), ("BN", "VOCM"), ("TN", "VBCM"),
+      ("BP", "OUTP"), ("TP", "CMC"), ("BN", "OUTN"), ("TN", "CMC")]
+SWP = 2.0
+CBUS = ["VBCM", "VOCM", "OUTP", "BP", "TP", "CMC", "TN", "BN", "OUTN"]   # + and - mirrored about CMC
+
+
+def cmfb1():
+    top = LY.create_cell("cmfb1")
+    nm = pcell("nmos", w="1u", l="0.13u", ng="1")
+    pm = pcell("pmos", w="2u", l="0.13u", ng="1")
+    x_end = 7 * SWP + 0.81
+    # taps: one strip each, the kit's PCells
+    ptap = pcell("ptap1", w="%gu" % (x_end + 1.0), l="1u")
+    ntap = pcell("ntap1", w="%gu" % (x_end + 1.0), l="1u")
+    place(top, ptap, -0.5, -2.2)
+    place(top, ntap, -0.5, 5.3)
+    box(top, "NWell", -0.9, 1.69, x_end + 0.9, 6.54)
+    label(top, "Metal1", -0.42, -2.17, 0.58, -1.23, "VSS")
+    label(top, "Metal1", -0.42, 5.33, 0.58, 6.27, "VDD")
+    ybus = {n: 7.6 + i * 1.0 for i, n in enumerate(CBUS)}   # Metal3, 0.4 um wide
+    for i, (a, b) in enumerate(SW):
+        x = i * SWP
+        place(top, nm, x, 0.0)
+        place(top, pm, x, 2.0)
+        for xs in (x + 0.07, x + 0.58):
+            box(top, "Metal1", xs, 0.0, xs + 0.16, 4.0)            # n and p drains/sources joined
+        for xc, net in ((x + 0.15, a), (x + 0.66, b)):
+            box(top, "Metal1", xc - 0.145, 1.3, xc + 0.145, 1.7)
+            box(top, "Via1", xc - 0.095, 1.405, xc + 0.095, 1.595)
+            box(top, "Metal2", xc - 0.1, 1.3, xc + 0.1, ybus[net] + 0.2)
+            box(top, "Via2", xc - 0.095, ybus[net] - 0.095, xc + 0.095, ybus[net] + 0.095)
+        # gate contacts: nMOS below its active, pMOS above its active
+        for y0, y1, yc in ((-0.45, 0.0, -0.6), (4.0, 4.45, 4.6)):
+            box(top, "GatPoly", x + 0.34, y0, x + 0.47, y1)
+            box(top, "GatPoly", x + 0.255, yc - 0.15, x + 0.555, yc + 0.15)
+            box(top, "Cont", x + 0.325, yc - 0.08, x + 0.485, yc + 0.08)
+    # gate lines (Metal1): P1 and P1B over S1-S4, P2 and P2B over S5-S8
+    for k, (en, enb) in enumerate((("P1", "P1B"), ("P2", "P2B"))):
+        xa, xb = k * 4 * SWP + 0.2, k * 4 * SWP + 3 * SWP + 0.61
+        box(top, "Metal1", xa, -0.73, xb, -0.47)
+        box(top, "Metal1", xa, 4.47, xb, 4.73)
+        label(top, "Metal1", xa, -0.73, xa + 0.4, -0.47, en)
+        label(top, "Metal1", xa, 4.47, xa + 0.4, 4.73, enb)
+    # signal buses (Metal3), wide enough to reach the caps' stacks on both sides
+    cx = [-34.8, -7.0, 8.9, 23.8]                    # left edges of CSP, CRP, CRN, CSN: mirrored
+    cw = [25.8, 12.9, 12.9, 25.8]
+    cnet = [("CMC", "OUTP"), ("TP", "BP"), ("TN", "BN"), ("CMC", "OUTN")]
+    xl, xr = cx[0] - 3.0, cx[3] + cw[3] + 3.0
+    for n, y in ybus.items():
+        box(top, "Metal3", xl, y - 0.2, xr, y + 0.2)
+        if n in ("VOCM", "VBCM", "OUTP", "OUTN", "CMC"):
+            label(top, "Metal3", xl, y - 0.2, xl + 1.0, y + 0.2, n)
+    ycap = ybus[CBUS[-1]] + 4.0                      # bottom edge of the MIMs
+    for (x, w, (tn, bn)) in zip(cx, cw, cnet):
+        cap = pcell("cmim", w="%gu" % w, l="%gu" % w)
+        place(top, cap, x, ycap)
+        # bottom plate: Metal4 strap from under the plate down to its bus
+        xb = x + 2.0
+        box(top, "Metal4", xb - 0.5, ybus[bn] - 0.3, xb + 0.5, ycap + 2.0)
+        vias(top, "Via4", xb - 0.5, ycap + 0.2, xb + 0.5, ycap + 2.0)
+        box(top, "Via3", xb - 0.095, ybus[bn] - 0.095, xb + 0.095, ybus[bn] + 0.095)
+        # top plate: TopMetal2 from the plate out past the MIM's lower edge, down a stack to Metal4
+        xt = x + w - 3.0
+        yst = ycap - 2.8
+        box(top, "TopMetal2", xt - 1.0, yst - 1.0, xt + 1.0, ycap + 4.0)
+        vias(top, "TopVia2", xt - 1.0, ycap + 1.2, xt + 1.0, ycap + 3.8)
+        stack(top, xt, yst, "Metal4", "TopMetal2")
+        box(top, "Metal4", xt - 0.25, ybus[tn] - 0.3, xt + 0.25, yst)
+        box(top, "Via3", xt - 0.095, ybus[tn] - 0.095, xt + 0.095, ybus[tn] + 0.095)
+    return top
+
+
+CELLS = {"caps1": caps1, "cmfb1": cmfb1}
+name = globals().get("cell", "caps1")
+out = globals().get("out", "build/layout/%s.gds" % name)
+if name == "png":
+    # the datasheet's picture: both cells side by side, the kit's layer colours, metals and MIM only
+    view = LY.create_cell("integ1_cells")
+    c1, c2 = caps1(), cmfb1()
+    place(view, c1, 0.0, 0.0)
+    place(view, c2, c1.dbbox().right + 20.0 - c2.dbbox().left, c1.dbbox().bottom - c2.dbbox().bottom)
+    gds = out.rsplit(".", 1)[0] + ".gds"
+    LY.write(gds)
+    lv = pya.LayoutView()
+    lv.load_layout(gds, "sg13g2")
+    lv.load_layer_props(pya.Technology.technology_by_name("sg13g2").eff_layer_properties_file())
+    shown = {L[n] for n in ("Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2", "Metal1",
+                            "Metal2", "GatPoly", "Activ", "NWell")} | {(36, 0)}
+    it = lv.begin_layers()
+    while not it.at_end():
+        lp = it.current().dup()
+        lp.visible = (lp.source_layer, lp.source_datatype) in shown
+        lv.set_layer_properties(it, lp)
+        it.next()
+    lv.set_config("background-color", "#ffffff")
+    lv.set_config("grid-visible", "false")
+    lv.select_cell(lv.cellview(0).layout().cell("integ1_cells").cell_index(), 0)
+    lv.max_hier()
+    lv.zoom_fit()
+    lv.save_image(out, 900, 520)
+    print("wrote %s" % out)
+    raise SystemExit(0)
+if name not in CELLS:
+    raise SystemExit("error: cell '%s' is not drawn here; the choices are %s, png" % (name, ", ".join(CELLS)))
+topcell = CELLS[name]()
+LY.write(out)
+print("wrote %s: %s, %.1f x %.1f um" % (out, name, topcell.dbbox().width(), topcell.dbbox().height()))
