@@ -119,9 +119,12 @@ set tk_s = $&tk
 * which Ci does not hold.) H(0) is taken at 100 kHz, in the flat band above the DC path's corner.
 ac dec 40 10 1g
 let w = 2 * pi * frequency
-let cs_v = mag(vmcsb#branch) / w
-let cr_v = mag(vmcrb#branch) / w
-let ct_v = mag(vmsp#branch) / w
+* Each capacitance from the current's quadrature part, |Im I| / w: the magnitude would also count
+* the off switches' and junctions' leakage conductance on SP, which at 125 C read as about 105 fF
+* of Cp_S at ff_hot (benches/referral.py's check, docs/notes/noise-referral-leakage.md).
+let cs_v = abs(imag(vmcsb#branch)) / w
+let cr_v = abs(imag(vmcrb#branch)) / w
+let ct_v = abs(imag(vmsp#branch)) / w
 let h2 = mag(v(outp) - v(gn) - v(outn) + v(gp))^2
 meas ac cs_f find cs_v at=1k
 meas ac cr_f find cr_v at=1k

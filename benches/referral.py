@@ -19,12 +19,12 @@ checks the referral in the time domain on the integrator itself:
   * referral_ac = (Cs + Cr + Cp_S) / (2 Cs) by .ac in the same deck, as benches/noise.sp does it:
     VMSP drives the tops of a caps1 copy's Cs+ and Cr+ and the SP side of copies of integ1's own
     SP switches (the phase-1 ones off, far side at VCMI; the phase-2 ones on, far side driven in
-    phase by VMGN); ammeters in the Cs and Cr bottoms; each capacitance is |I| / w at 1 kHz, as
-    noise.sp reads it (if noise.sp changes how it reads them, this deck changes with it). Ci
-    (+ side) by a second caps1 copy.
-  * referral_ac_cap: the same from the current's quadrature part alone, |Im I| / w, for the
-    diagnosis: at 125 C the 1 kHz magnitude also holds the off switch's leakage conductance
-    (docs/notes/noise-referral-leakage.md).
+    phase by VMGN); ammeters in the Cs and Cr bottoms; each capacitance is |Im I| / w at 1 kHz,
+    the current's quadrature part, as noise.sp reads it (if noise.sp changes how it reads them,
+    this deck changes with it). Ci (+ side) by a second caps1 copy.
+  * referral_ac_cap (a name kept from the first cut) and cps_cap_ff: the same from the magnitude
+    |I| / w, for the diagnosis: at 125 C the 1 kHz magnitude also holds the off switch's leakage
+    conductance, which the first cut of noise.sp counted as Cp_S (docs/notes/noise-referral-leakage.md).
 
 Prints cs_pf, cr_pf, cps_ff, cps_cap_ff, ci_pf, x1_step_uv (x1 per cycle per mV), x1_drift_uv (x1
 per cycle common to both runs), x1_end_plus_mv, x1_end_minus_mv, referral_ac, referral_ac_cap,
@@ -200,17 +200,16 @@ def main():
     ac += meas
     ac += [".control", "ac lin 1 1k 1k",
            "let w = 2 * pi * frequency",
-           "let cs = mag(vmcsb#branch) / w",
-           "let cr = mag(vmcrb#branch) / w",
-           "let ct = mag(vmsp#branch) / w",
-           "let ci = mag(vmcib#branch) / w",
+           "let cs = abs(imag(vmcsb#branch)) / w",
+           "let cr = abs(imag(vmcrb#branch)) / w",
+           "let ct = abs(imag(vmsp#branch)) / w",
+           "let ci = abs(imag(vmcib#branch)) / w",
            "let cps = ct - cs - cr",
            "let referral_ac = (cs + cr + cps) / (2 * cs)",
-           "* the capacitive part alone (the current's quadrature part): at 125 C the 1 kHz magnitude",
-           "* also holds the off switch's leakage conductance",
-           "let csq = abs(imag(vmcsb#branch)) / w",
-           "let crq = abs(imag(vmcrb#branch)) / w",
-           "let ctq = abs(imag(vmsp#branch)) / w",
+           "* the magnitude reading, which at 125 C also holds the off switch's leakage conductance",
+           "let csq = mag(vmcsb#branch) / w",
+           "let crq = mag(vmcrb#branch) / w",
+           "let ctq = mag(vmsp#branch) / w",
            "let referral_ac_cap = ctq / (2 * csq)",
            "let cps_cap_ff = (ctq - csq - crq) * 1e15",
            'echo "referral_ac_cap = $&referral_ac_cap"', 'echo "cps_cap_ff = $&cps_cap_ff"',

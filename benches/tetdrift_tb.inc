@@ -16,11 +16,13 @@
 * Transient settings of every whole-modulator deck (docs/notes/transient-cost.md): one place, so that
 * the decks agree and a reference run can override them with later .option and .param lines (the
 * last one wins): scripts/rundeck.py --reference runs signoff's reltol 1e-4 with a 20 ns limit.
-* First attempt: gear (signoff's [spice] options) at reltol 3e-4 with a 50 ns step limit: three
-* 129-cycle runs (mod_dc at tt and ff_hot, testmode at ss_cold, 0.6 V) ran through at about 3,000
-* iterations a cycle, where reltol 1e-3 stopped in three of four and reltol 1e-4 costs about 4,000.
-.option reltol=3e-4
-.param tmax=50n
+* First attempt: signoff's own settings (gear, reltol 1e-4, trtol 7) with a 20 ns step limit, about
+* 4,000 iterations a cycle. Looser settings are cheaper when they run through (reltol 3e-4 with a
+* 50 ns limit: about 3,000) but stopped far more often: in 3 of 11 cm_release runs of 17 cycles on
+* the drawn cells, and in the first mod_dc run of the accuracy check, so a first attempt there costs
+* more on average than this one. benches/runmod.inc runs again when an attempt stops.
+.option reltol=1e-4 trtol=7
+.param tmax=20n
 * tstop as a vector for the control blocks (benches/runmod.inc)
 .csparam tstopv={tstop}
 VDD vdd 0 {vdd}

@@ -9,9 +9,10 @@ do in signoff. Each run has its own folder under build/make/ and one ngspice thr
     python3 scripts/rundeck.py testmode --vcm 0.2,0.4,0.6 --temp 125
     python3 scripts/rundeck.py modulator --corner ss --vdd 1.08 --temp 0 --res wcs --cap wcs --reference
 
---reference runs the deck at signoff's reltol 1e-4 with a 20 ns step limit instead of the
-whole-modulator decks' own settings (benches/tetdrift_tb.inc): the reference of the accuracy check
-of those settings (docs/notes/transient-cost.md). Each run also prints its Newton iterations a
+--reference runs the deck at signoff's reltol 1e-4 with a 20 ns step limit whatever the
+whole-modulator decks' own settings (benches/tetdrift_tb.inc) are: the reference of the accuracy
+check of other settings (docs/notes/transient-cost.md). Today the decks' first attempt uses the
+same settings; a stopped attempt is run again with others (benches/runmod.inc). Each run also prints its Newton iterations a
 cycle (benches/costs.py) and its bits.
 """
 import argparse

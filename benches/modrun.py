@@ -1,0 +1,97 @@
+"""Run one whole-modulator deck for signoff (its command-bench form), with the deck's own retry.
+
+    python3 benches/modrun.py mod_dc        (likewise testmode, cm_release, dac_order)
+
+signoff runs this once for each corner and sample with SIGNOFF_HEADER (the corner's model
+sections, options, temperature and parameters), SIGNOFF_NETLIST (the leaf cells, extracted where
+drawn) and SIGNOFF_DIR (this run's folder) set. It writes SIGNOFF_DIR/<deck>.run.sp: the header's
+lines, the cells, the bench deck benches/<deck>.sp unchanged, then the header's .param lines again
+so that they win over the deck's defaults (as in signoff's own decks), and runs ngspice on it.
+
+Why a command and not a plain deck: a whole-modulator transient can stop on 'Timestep too small'
+(docs/notes/transient-cost.md). benches/runmod.inc then runs it again from the start, inside the
+same ngspice session, at signoff's own settings (reltol 1e-4, 20 ns, then 10 ns); signoff voids a
+plain deck's run on the first attempt's message even when a later attempt completes. This script
+judges the run as the deck does: it failed unless the last attempt reached the end (fewer stop
+messages than attempts), and any other ngspice error fails it too. It prints the deck's figures,
+`attempts`, the cost a cycle (benches/costs.py, counting every attempt) and, for dac_order, the
+figures of benches/dac_order.py. It exits non-zero on a failed run or a missing figure.
+"""
+import importlib.util
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ("mod_dc", "testmode", "cm_release", "dac_order")
+# ngspice lines that void a run whatever the attempts (a stop is judged apart, below).
+FATAL = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Unable to open|no such vector|singular matrix", re.I)
+STOP = "Timestep too small"
+
+
+def fail(message):
+    print(f"modrun: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in DECKS:
+        fail(f"usage: python3 benches/modrun.py {'|'.join(DECKS)}")
+    deck = sys.argv[1]
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        fail(f"{missing} is not set: this script runs under signoff's command-bench form")
+    head = header.read_text().splitlines()
+    params = [line for line in head if line.lower().startswith(".param")]
+    others = [line for line in head if not line.lower().startswith(".param")]
+    lines = [f"* {deck}: written by benches/modrun.py from signoff's header and cells"] + others
+    lines += [f'.include "{netlist}"', f'.include "{ROOT / "benches" / (deck + ".sp")}"'] + params
+    run_sp = folder / f"{deck}.run.sp"
+    run_sp.write_text("\n".join(lines + [".end"]) + "\n")
+    log = folder / f"{deck}.run.log"
+    with open(log, "w") as out:
+        code = subprocess.call(["ngspice", "-b", run_sp.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if code:
+        fail(f"ngspice exited with {code} (see {log})")
+    fatal = [line.strip() for line in text.splitlines() if FATAL.search(line)]
+    if fatal:
+        fail(f"ngspice reported '{fatal[0]}' (see {log})")
+    figures = re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text)
+    values = dict(figures)
+    if "attempts" not in values or "cycles" not in values:
+        fail(f"the deck printed no 'attempts' or 'cycles' (see {log})")
+    stops = sum(STOP in line for line in text.splitlines())
+    if stops >= float(values["attempts"]):
+        fail(f"every attempt stopped ({stops} '{STOP}' in {values['attempts']} attempts; see {log})")
+    for name, value in figures:
+        print(f"{name} = {value}")
+    try:
+        costs = load("costs").per_cycle(text)
+    except ValueError as error:
+        fail(f"{error} (see {log})")
+    print(f"iter_per_cycle = {costs['iterations']:.1f}")
+    print(f"points_per_cycle = {costs['accepted']:.1f}")
+    print(f"rejected_per_cycle = {costs['rejected']:.1f}")
+    if deck == "dac_order":
+        done = subprocess.run([sys.executable, str(ROOT / "benches/dac_order.py"), str(folder)],
+                              capture_output=True, text=True)
+        if done.returncode:
+            fail(f"benches/dac_order.py: {done.stderr.strip() or done.stdout.strip()}")
+        print(done.stdout, end="")
+
+
+if __name__ == "__main__":
+    main()

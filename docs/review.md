@@ -31,3 +31,17 @@ locked `signoff/tetdrift.limits.toml`; its figure comes from the bench of the sa
 | 1 | Nothing holds OTA2's input common mode | held for the plan: with Cs2 bottoms only shorted in phase 2 and Cr2 bottoms shorted in phase 1, neither pair moves common-mode charge. Fixed: `ip/integ2.spice` puts both Cs2 bottoms on VOCM in phase 2 | row `ota2_icm` (`mod_dc.ota2_icm_err_mv`, OTA2's input CM against VCMI at the end of the 297-cycle run): -0.61 / +0.73 / -0.29 mV at tt / ss_cold / ff_hot in the sign-off run of commit 439b6c3 (limit +-30 mV) |
 | 2 | Highest bias current never checked at the lowest supply | held for the plan: every row took ff at 1.32 V | rows `ota1_gain_ff_lowv` (75.1 dB, met), `ota1_swing_ff_lowv` (47.8 dB against 55: the case holds for this design, still open and on `signoff/pending`), `dc_mean_ff_lowv` (0.25, met) at ff, 1.08 V, 125 C, bcs passives, in the sign-off run of commit 439b6c3 |
 | 3 | 25-bit sinc3 wraps at positive full scale | held for the plan: 256^3 = 2^24 needs 26 signed bits with +1/-1 coding | not built yet: the rule (26-bit signed words; all-ones and all-zeros cases expecting +2^24 and -2^24) is written in the pending row `decimator` |
+
+## Review of the first circuit (C1-C7, issue 6)
+
+Figures that name no run are not given here; the sign-off run that the README names holds them.
+
+| ID | Finding (short) | What was done | Shown by |
+|---|---|---|---|
+| C1 | Whole-modulator transient slow and stopping | bisected and mended where a circuit feature was found: reset latch and strobe gate (C2), clock and control drivers for their real loads (C7), load capacitors on the comparator's latch and strobe; settings in one place (`benches/tetdrift_tb.inc`: reltol 3e-4, 50 ns limit), a second and third attempt at signoff's settings when a run stops (`benches/runmod.inc`); docs/notes/transient-cost.md holds the bisection, what was ruled out, and the accuracy check against reltol 1e-4 | each whole-modulator deck prints `iter_per_cycle`, `points_per_cycle`, `rejected_per_cycle` (`benches/costs.py`, ngspice's rusage) and `attempts`; rows `mod_dc_iter`, `testmode_iter` (1,500 a cycle); README's cost table; pending `ci-cost` while CI is over 200 CPU-minutes |
+| C2 | Comparator strobed in reset, released mid-strobe; exact balance at a strobe | `ctrl` latches RSTN while P2 is high and gates P1 into STB; `cmp` is strobed by STB and reset by the latched RSTB, so Q = 0 until the first strobe after release. A tie-break hysteresis in `cmp` was tried and taken out (docs/notes/comparator-tie-break.md): the test-mode run at ss_cold, 0.6 V ran past the old stop with and without it | `benches/cmp.sp` (releases on CLK's fall; rows `cmp_decide` counting a strobe in reset and Q moving before the first strobe, `ctrl_gating`); `dac_order.release_errors`, row `release_order`; locked `testmode_mean` at ss_cold, 0.6 V |
+| C3 | Reset ties fight the OTA's own CM drive | output ties to VOCM sized for gm_sink Ron <= 0.2 at ss_cold (`ip/integ1.spice` 96 um, `ip/integ2.spice` 24 um) | rows `cm_release_ota1`, `cm_release_ota2` at every corner; `cm_release_ota1_mm`, `cm_release_ota2_mm` over 10 mismatch samples at tt |
+| C4 | OTA1's sinks carry less than its tail | `ip/ota1.spice` resized: loads at 0.76 of the tail, so each sink carries about 1.26 tail at every corner, with R11's 1/f split kept | `benches/ota1_settle.sp` (error at 400 ns, slew rate, sink/tail ratio); `benches/ota1_dc.sp`; rows listed in `signoff/tetdrift.toml` under OTA1 |
+| C5 | The noise self-check cannot fail | a transient check of the referral: `integ1` (a run-time copy with a known +-1 mV source at OTA1's INN gate) with ideal phases and the DAC held, against the referral computed as the noise bench does (`benches/referral.py`) | row `noise_referral` (ratio within 2 %) at every corner, 125 C; docs/notes/noise-referral-leakage.md |
+| C6 | Test-mode row cannot show VTST reaches Cs | the testmode deck prints AP - VTST and AN - VTST at a phase-1 end | row `testmode_vtst` (1 mV) at every corner and both levels |
+| C7 | Benches on ideal currents; gain from .op pairs; DAC top plate below VSS; clock drivers oversized | `benches/bias_ib.sp` loads the bias cell with the OTAs' own diodes; `benches/flicker.sp` takes its currents from the bias cell and follows `ip/ota1.spice`; `benches/ota1_dc.sp` reads gain small-signal and prints the .op pair beside it; clkgen and ctrl drivers sized for their real loads, `benches/clk.sp` loads each output with its real gate load | rows `bias_ib1_range`, `flicker_*`, `ota1_gain`, `clk_edge`, `clk_adv`, `dac_top_min` |

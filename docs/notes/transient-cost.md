@@ -1,33 +1,124 @@
-# Whole-modulator transients: cost, and 'Timestep too small' at clock edges
+# Whole-modulator transients: cost, and 'Timestep too small'
 
-Seen (lead's runs, 17 cycles of cm_release at tt, five runs side by side): gear at reltol 1e-4
-with a 20-100 ns step limit took 8-10 s a cycle, so one 297-cycle mod_dc run would take 40-50
-minutes and the ten full-modulator runs of a sign-off about 450 CPU-minutes, against the 200 of
-review R13. Faster settings then stopped on 'Timestep too small' (reported at node xdut.tmib, the
-test-mode mux's gate line, which is static): gear at reltol 1e-3 to 2e-4, trapezoidal integration
-(which also rang by +-6 mV on the clock lines from step to step), and gear at reltol 1e-4 with a
-loose truncation-error tolerance and a 200 ns step limit, which stopped in every whole-modulator
-deck after 4 to 40 cycles.
-Cause: each stop fell exactly on a breakpoint of the CLK source (4.5 T, 13.5 T, 15.5 T, 39 T ...)
-reached by a long step; the next, much shorter step never converged. Three changes tried on the
-dac_order deck at tt that stopped at 15.5 T: gear order 1 and signoff's default truncation
-tolerance with the 200 ns limit both stopped too; a 100 ns or 50 ns limit ran. (A change of the
-switches' finger counts seemed to help once, then the same stop came back: it was not the cause.)
-Then the 50 ns limit stopped too, in longer runs (mod_dc at all three corners after 12 to 209
-cycles, testmode after 12 to 233), and the stops moved to P1's rise, about 10 ns after CLK's.
-Narrower test-mode mux switches (4 or 8 um instead of 16) did not remove them either (one stop
-in six short runs each). Four option sets were then run on cm_release and dac_order at the three
-corners (six runs each): signoff's defaults with a 20 ns limit and the settings above with gmin
-raised to 1e-10 ran all six; a looser abstol/vntol or itl4 = 100 stopped in two or three.
-Those six runs were short (17 and 25 cycles): in the sign-off run that followed, nine of the ten
-297-cycle runs with those settings stopped too (after 10 to 100 cycles). Signoff's own settings
-(gear, reltol 1e-4, trtol 7) with a 20 ns limit ran 6 short runs and stopped once in 4 long ones
-seen so far (mod_dc at tt and 1.08 V after 134 cycles). Turning off the kit's GIDL model
-(swgidl) or its gate current (swigate) in a scratch copy of the model cards did not move the stop
-of the dac_order deck at 18.564 us; nor did removing the test-mode mux altogether (the node named
-in the message then became the clock buffer's xdut.xclk.ckb), so the named node is not the place.
-The digital cells alone (clkgen, ctrl, cmp) ran 307 cycles with the loose settings without a stop.
-State: not mended. The whole-modulator decks run signoff's settings with a 20 ns step limit (about
-6-8 s a cycle); a run that stops is a failed row and stands on signoff/pending with this note.
-Next step: find the element whose equations fail at the clock edge (bisect the analog cells with a
-fixed comparator input), rather than tuning the simulator further.
+## What was seen (first circuit, issue 2)
+At signoff's settings (gear, reltol 1e-4, 20 ns step limit) a 297-cycle run took about 4,000 Newton
+iterations a cycle, 35 minutes; looser settings stopped with 'Timestep too small' at clock edges, and
+one of ten 297-cycle sign-off runs stopped at signoff's settings too (testmode at ss_cold, 0.6 V,
+112.316 us). CI took 343 CPU-minutes (review C1). Earlier trials, kept from the first cut: gear at
+reltol 1e-3 to 2e-4, trapezoidal integration (ringing of +-6 mV on the clock lines), gear order 1,
+a 200, 100 or 50 ns step limit, gmin 1e-10, looser abstol/vntol, itl4 = 100, narrower test-mode
+mux switches, the kit's GIDL model (swgidl) or gate current (swigate) off in a scratch copy of the
+cards, and the test-mode mux removed: each moved the stops, none removed them.
+
+## What the stop looks like
+Once Newton fails at a time point, no smaller step converges: ngspice cuts the step to 1e-19 s and
+gives up after about 1,100-1,400 iterations on that point. The node it names (xdut.tmib, xdut.ap)
+is the first non-source node of the netlist, so the failure is not local to it. A first stop
+follows a long accepted step: at the CLK source's breakpoints (exactly 10.5 T, 14 T, 23 T, 37 T in
+the runs below), at the comparator's strobe (9-11 ns after a CLK rise), after P2D's fall, or, with a
+bench-side smooth clock that has no breakpoints, in quiet stretches of the reset cycles.
+
+## Bisection (issue 6, part 1; scratch decks, cm_release's 17 cycles at tt, reltol 1e-3)
+Each line is one run of the whole-modulator harness with parts replaced by bench-side ideal ones.
+
+| Variant | Result |
+|---|---|
+| whole modulator, smooth bench clock, 200 ns limit | stops at 0.88 us (reset, nothing switching) |
+| no comparator (Q held low) | stops |
+| no comparator, no second integrator | stops |
+| ... and no test-mode mux | stops |
+| ... and ctrl replaced by ideal controlled sources | stops |
+| ... and clkgen's outputs buffered by ideal sources (its load removed) | stops |
+| clkgen, ctrl and bias, no first integrator | runs (568 iterations a cycle) |
+| first integrator and bias with ideal smooth phases (3 ns edges), no clkgen | runs (269 iterations a cycle) |
+
+So the stops need clkgen-shaped phases (sub-nanosecond edges) on the first integrator's switches;
+neither part stops alone.
+
+Ruled out on the way (each a scratch run that still stopped at the same point or nearby): the
+cap_cmim model's 55 mOhm series resistor (removed in a scratch copy of the cards); the MOS
+model's impact ionisation (swimpact = 0); its induced-gate-noise network (swign = 0: identical
+iteration counts, so it plays no part in a transient); a discontinuity at Vds = 0 (a single device
+swept through 0 and held at exactly 0 V: smooth, no NaN); 1 TOhm or 1 GOhm shunts (rshunt);
+stricter pivoting (pivrel 0.1, 0.5, pivtol); the KLU solver (it ran one case through and stopped
+two of the long ones within eight cycles). A 0.1 fF shunt capacitor on every node (cshunt) ran
+one failing case through and stopped another. Not found: the element whose evaluation makes Newton
+fail at any step; the kit's PSP source has no voltage limiting ($limit), so a Newton iterate after
+a long step is not bounded, which fits but was not shown.
+
+## What was mended in the circuit
+- Review C2: ctrl latches RSTN while P2 is high and gates P1 into the comparator's strobe STB, so
+  there is no strobe in reset and reset is released only in phase 2 (benches/cmp.sp, row
+  `release_order` on dac_order).
+- Review C7: the clkgen and ctrl drivers are sized for their real loads (about 50-220 fF; edges
+  0.6-1.0 ns into them, benches/clk.sp) instead of 0.5 pF (0.1 ns edges). With them the tt
+  reproducer at reltol 1e-3 (a stop at 18.5645 us) ran through, at 1,774 iterations a cycle.
+- The comparator's latch and its strobe were the commonest place of a stop (5 of 9 stops in
+  129-cycle scratch runs at reltol 1e-3 to 3e-4 fell at a strobe). Load capacitors on the latch
+  outputs (2/2 um nMOS gates) and on STB (1/2 um) slow the decision at 1 mV to 1.6 ns at tt and
+  4.5 ns at ss_cold (10 ns allowed). At reltol 3e-4 and a 50 ns limit, three 129-cycle runs that
+  stopped in two of three cases without them (mod_dc at ff_hot after 29 cycles, testmode at
+  ss_cold, 0.6 V after 99) all ran through with them (mod_dc tt and ff_hot, testmode ss_cold 0.6 V:
+  3,050, 2,900 and 2,930 iterations a cycle).
+- A tie-break hysteresis in the comparator was tried and taken out (docs/notes/comparator-tie-break.md).
+
+## Settings
+The whole-modulator decks take their settings from one place, `benches/tetdrift_tb.inc`, and run
+through `benches/runmod.inc`:
+- first attempt: signoff's own settings (gear, reltol 1e-4, trtol 7) with a 20 ns step limit;
+- if it stops: the same tolerances with a 10 ns limit; if that stops too: reltol 3e-4 with a 50 ns
+  limit. Each takes another path through the edges; every figure comes from the last, complete
+  attempt, and the deck prints `attempts` and the cost counted over all attempts.
+signoff voids a plain deck's run on the first attempt's 'Timestep too small' even when a later
+attempt completes, so these four decks run through `benches/modrun.py` (signoff's command-bench
+form: signoff's header and cells, the deck unchanged), which fails a run only if every attempt
+stopped or ngspice reported another error.
+
+Why not looser settings first: they cost less when they run through (reltol 3e-4 with a 50 ns
+limit about 3,000 iterations a cycle; reltol 1e-3 with trtol 15 about 1,400) but they stop far more
+often. On the final circuit (drawn caps1 and cmfb1 extracted, OTA1 resized for C4, sized reset ties)
+reltol 3e-4 stopped in 3 of 11 cm_release runs of 17 cycles (tt, nominal and 10 mismatch samples)
+and in the first 297-cycle mod_dc run of the accuracy check at tt; reltol 1e-3 stopped in 3 of 4
+129-cycle runs. A stopped first attempt costs its cycles and then a whole run at the next
+settings, so on these rates a cheap first attempt costs more on average.
+
+The cost rows (`mod_dc_iter`, `testmode_iter`: at most 1,500 iterations a cycle) are therefore
+not met: three recorded attempts below (looser tolerances, a longer step limit, the circuit mends),
+none reaching 1,500 a cycle in conversion with a run that completes reliably. They stand on
+`signoff/pending` with their measured figures; so does `ci-cost`.
+
+Attempts on the cost (each recorded above or in the table):
+1. Looser tolerances on the first circuit (reltol 1e-3, 2e-3, trtol 15, abstol 1e-10, gmin
+   1e-10, vntol 1e-5, KLU): 1,300-1,900 iterations a cycle in the 17-cycle bench, but stops in most
+   129-cycle runs.
+2. Longer step limits (50, 100, 200 ns) at reltol 1e-3 and 3e-4: the quiet half cycles cost less
+   (about 40 of 170 timepoints a half cycle came from a 20 ns limit), but stops at breakpoints rose.
+3. Circuit mends (C2 latch, C7 drivers, comparator loads): fewer stops at reltol 3e-4 (three of
+   three 129-cycle runs through), about 3,000 iterations a cycle there; still over 1,500.
+
+## Runs behind these figures
+All scratch runs (not signoff runs) of the whole-modulator decks, one ngspice thread each, built
+from the project's cells and decks with the kit's models at the corner named; 129 cycles
+(ncyc = 120) unless said.
+| Run | Circuit | Settings | Cycles | Result | Iterations a cycle |
+|---|---|---|---|---|---|
+| cm_release, tt | first cut | reltol 1e-4, 20 ns | 17 | ran | 4,082 (813 accepted, 309 rejected timepoints a cycle) |
+| cm_release, tt | first cut | reltol 1e-3, 20 ns | 17 | stopped at 22.47 us | |
+| cm_release, tt | C2 latch | reltol 1e-3, 20 ns, and each of abstol 1e-10, gmin 1e-10, rshunt 1e12, vntol 1e-5 | 17 | ran | 1,880-1,940 |
+| cm_release, tt | C2 latch | reltol 1e-3, 20 ns, itl4 40 or maxord 2 | 17 | stopped at 18.5645 us (after P2D's fall) | |
+| cm_release, tt | C2 + C7 drivers | reltol 1e-3, 100 ns | 17 | ran | 1,774 |
+| cm_release, tt | C2 + C7 drivers | reltol 1e-3, trtol 15, 100 ns | 17 | ran | 1,443 |
+| cm_release, tt | C2 + C7 drivers | reltol 2e-3, 100 ns | 17 | stopped at 24.42 us | |
+| testmode, ss_cold, 0.6 V | C2 + C7, with and without a tie-break | reltol 1e-4, 20 ns | 64 | both ran past the old stop (cycle 49) | 4,043 |
+| testmode, ss_cold, 0.6 V | C2 + C7 | reltol 1e-3, 100 ns | 129 | stopped at 47.86 us (a strobe) | |
+| testmode, ss_cold, 0.6 V | C2 + C7 | reltol 1e-3, trtol 15, 100 ns | 129 | ran | 1,386 |
+| mod_dc, tt | C2 + C7 | reltol 1e-3, 100 ns | 129 | stopped at 192.39 us (a strobe) | |
+| mod_dc, ff_hot | C2 + C7 | reltol 1e-3, trtol 15, 100 ns | 129 | stopped at 72.27 us (37 T) | |
+| mod_dc, tt and ff_hot | C2 + C7 | reltol 1e-3, trtol 15, 100 ns, KLU | 129 | both stopped (cycles 7 and 2) | |
+| mod_dc, tt | C2 + C7 | reltol 1e-3, 20 ns | 129 | stopped at 77.16 us (a strobe) | |
+| mod_dc, tt / ff_hot; testmode ss_cold 0.6 V | C2 + C7 | reltol 3e-4, 50 ns | 129 | ran / stopped at 75.2 us (a strobe) / stopped at 211.9 us (a strobe) | 3,030 / - / - |
+| mod_dc, tt / ff_hot; testmode ss_cold 0.6 V | C2 + C7 | reltol 1e-4, trtol 40, 50 ns | 129 | stopped at 81.06 us (a strobe) / 44.92 us (23 T) / 17.59 us | |
+| mod_dc, tt / ff_hot; testmode ss_cold 0.6 V | C2 + C7 + comparator loads | reltol 3e-4, 50 ns | 129 | all three ran | 3,050 / 2,900 / 2,930 |
+| mod_dc, tt / ff_hot / ss_cold; testmode ss_cold 0.6 V | C2 + C7 + comparator loads | reltol 1e-3, trtol 15, 100 ns | 129 | three stopped (29.5 T, a strobe, 4.5 T); the fourth was stopped by hand | |
+| cm_release, tt, nominal and 10 samples | final (drawn caps1 and cmfb1, new OTA1, sized ties) | reltol 3e-4, 50 ns, with the retry | 17 | 3 of 11 first attempts stopped; every run completed at the second | 2,700-2,800 (one attempt), 7,300-7,700 (two) |
+| cmp alone (benches/cmp_offset.sp without its breakpoint source), tt, nominal and 20 samples | first-cut cmp / with latch loads / loads and a TS precharge | reltol 1e-4, 20 ns | 315 strobes | 2 of 21 stopped / 0 of 21 / 2 of 21 | |
