@@ -25,72 +25,90 @@ specification's locked table `signoff/tetdrift.limits.toml`.
 
 ## Results
 
-From the sign-off run of commit 439b6c3: `bash .ci/run` (which runs `make test`, that is
-`signoff run signoff/tetdrift.toml`, signoff 1.6c) in a fresh clone on 2026-12-23, on this
-project's 8-core machine. All figures are on the schematic (no block is drawn yet); "Where" is the
-corner of the worst value. That run ended **SIGNOFF FAIL**: the faults check passed (4 of 4 planted
-faults caught) and the spec check failed on five project rows and one locked row that
-`signoff/pending` did not list yet (ota1_gain_swing, ota1_swing_ff_lowv, flicker_sink,
-dac_top_min, cm_release_ota2 and testmode_mean); they are listed there now, with their figures
-and reasons, in the commit after that run, which was not run again in this session.
-The bitstream mean converts: 0.25 at tt, 0.242 at ss_cold, 0.25 at ff_hot and at ff, 1.08 V,
-125 C. Test mode reads 0 or +0.0078 in five of its six runs; the sixth (ss_cold, 0.6 V) stopped
-in ngspice and is not measured.
+From the sign-off run of commit 43744d1: `bash .ci/run` (which runs `make test`: the layout, then
+`signoff run` on `signoff/caps1.toml`, `signoff/cmfb1.toml` and `signoff/tetdrift.toml`, signoff
+1.6c) in a fresh clone with an empty HOME on 2026-12-23, on this project's 8-core machine. caps1
+and cmfb1 are drawn and simulated from their extraction (capacitance only); every other cell from
+its schematic ("met on the schematic"). "Where" is the corner of the worst value.
+
+That run ended **SIGNOFF FAIL**: both drawn blocks passed drc, lvs, pex and their rows (SIGNOFF
+PASS caps1, SIGNOFF PASS cmfb1), the faults check passed (4 of 4 planted faults caught), and the
+spec check failed on the rows that `signoff/pending` lists and on two more: `dac_top_min`
+(-0.129 V at ff_hot, missed, now on `signoff/pending`) and `testmode_vtst`, which is met (1.5 uV
+against 1 mV) but which signoff took for a figure without its prefix; the testmode bench now
+says `as_printed = ["tm_vtst_mv"]`, signoff's way of stating such a figure. Those two edits came
+after the run, which was not repeated in this session.
+
+All ten whole-modulator runs completed: eight at the first attempt, testmode at ss_cold and at tt,
+0.6 V at the second (benches/runmod.inc). The bitstream mean is 0.242 at every corner and at ff,
+1.08 V, 125 C; test mode reads 0 in five runs and +0.0078 at tt, 0.2 V.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| In-band input noise, 1 Hz to 1 kHz, rms, at 125 C: .noise of the extracted first OTA in its integrating-phase network plus switch kT/C | at most 12 | 10.919 | uV | ff_hot temp=125 | 9.3417 | 10.919 | met on the schematic |
-| First OTA DC gain at zero differential output, extracted | at least 55 | 77.528 | dB | ss_cold temp=125 | 77.528 | 85.503 | met on the schematic |
-| First OTA input offset, sigma, untrimmed, fixed-seed mismatch | at most 1.5 | 0.32269 | mV | tt, sigma of 50 samples | 0.32269 | 0.32269 | met on the schematic |
-| Bitstream mean with a 0.25 FS DC input, 256 cycles after 32 cycles of settling, transistor level | at least 0.23, at most 0.27 | 0.24219 | FS | ss_cold | 0.24219 | 0.25 | met on the schematic |
-| Test mode, input shorted to a 0.2 V or 0.6 V common mode: bitstream mean, same window, transistor level | at least -0.012, at most 0.012 |  | FS |  |  |  | not measured |
+| In-band input noise, 1 Hz to 1 kHz, rms, at 125 C: .noise of the extracted first OTA in its integrating-phase network plus switch kT/C | at most 12 | 10.67 | uV | ff_hot temp=125 | 9.5443 | 10.67 | met on the schematic |
+| First OTA DC gain at zero differential output, extracted | at least 55 | 76.46 | dB | ss_cold temp=125 | 76.46 | 85.943 | met on the schematic |
+| First OTA input offset, sigma, untrimmed, fixed-seed mismatch | at most 1.5 | 0.20695 | mV | tt, sigma of 50 samples | 0.20695 | 0.20695 | met on the schematic |
+| Bitstream mean with a 0.25 FS DC input, 256 cycles after 32 cycles of settling, transistor level | at least 0.23, at most 0.27 | 0.24219 | FS | tt | 0.24219 | 0.24219 | met on the schematic |
+| Test mode, input shorted to a 0.2 V or 0.6 V common mode: bitstream mean, same window, transistor level | at least -0.012, at most 0.012 | 0.0078125 | FS | tt vcm=0.2 | 0 | 0.0078125 | met on the schematic |
 | SNDR at -6 dBFS in 1 kHz, real-number model with the corner's block parameters | at least 82 |  | dB |  |  |  | not measured |
 | Model against transistors: difference of bitstream means at 0.25 FS, same window | at most 0.01 |  | FS |  |  |  | not measured |
-| Power drawn from the supply and the references while converting, typical corner | at most 650 | 197.84 | uW | tt | 197.84 | 197.84 | met on the schematic |
-| In-band input noise, stretch | at most 8 | 10.919 | uV | ff_hot temp=125 | 9.3417 | 10.919 | missed on the schematic (stretch) |
+| Power drawn from the supply and the references while converting, typical corner | at most 650 | 232.32 | uW | tt | 232.32 | 232.32 | met on the schematic |
+| In-band input noise, stretch | at most 8 | 10.67 | uV | ff_hot temp=125 | 9.5443 | 10.67 | missed on the schematic (stretch) |
 | SNDR at -6 dBFS, stretch | at least 86 |  | dB |  |  |  | not measured (stretch) |
-| OTA1 DC gain at +-0.2 V per side of differential output (R12), the lower of the two | at least 55 | 48.493 | dB | ss_cold temp=125 | 48.493 | 83.693 | missed on the schematic |
-| OTA1 tail device Vsd with the inputs at VCMI (R2) | at least 0.2 | 0.3417 | V | ss_cold temp=0 | 0.3417 | 0.61247 | met on the schematic |
+| OTA1 DC gain at +-0.2 V per side of differential output (R12), the lower of the two | at least 55 | 48.596 | dB | ss_cold temp=125 | 48.596 | 83.876 | missed on the schematic |
+| OTA1 tail device Vsd with the inputs at VCMI (R2) | at least 0.2 | 0.40777 | V | ss_cold temp=0 | 0.40777 | 0.72922 | met on the schematic |
 | The OTA benches hold OTA1's input common mode at VCMI, never at VOCM (R2) | at least 0.19, at most 0.21 | 0.2 | V | tt | 0.2 | 0.2 | met on the schematic |
-| OTA1 supply current | at most 150 | 107.22 | uA | tt | 107.22 | 107.22 | met on the schematic |
-| OTA1 DC gain at zero output, fast process at 1.08 V and 125 C | at least 55 | 75.098 | dB | ff_hot vdd=1.08 | 75.098 | 75.098 | met on the schematic |
-| OTA1 DC gain at +-0.2 V per side, fast process at 1.08 V and 125 C | at least 55 | 47.816 | dB | ff_hot vdd=1.08 | 47.816 | 47.816 | missed on the schematic |
-| Bitstream mean at 0.25 FS, fast process at 1.08 V and 125 C, transistor level | at least 0.23, at most 0.27 | 0.25 | FS | ff_hot vdd=1.08 | 0.25 | 0.25 | met on the schematic |
-| 1/f noise of one input pair device, 1 Hz-1 kHz, gate-referred (R11 budget 2.8 uV) | at most 2.8 | 2.4536 | uV | ss_cold temp=125 | 2.2903 | 2.4536 | met |
-| 1/f noise of one nMOS folding sink, referred to OTA1's input (R11 budget 2.2 uV) | at most 2.2 | 2.4782 | uV | ss_cold temp=125 | 2.301 | 2.4782 | missed |
-| 1/f noise of one pMOS load, referred to OTA1's input (R11 budget 1.4 uV) | at most 1.4 | 1.1758 | uV | ss_cold temp=125 | 1.1111 | 1.1758 | met |
-| Noise bench self-check: a known source at OTA1's input comes back through the referral and integration (R1) | at least 0.95, at most 1.05 | 1 |  | ff_hot temp=125 | 1 | 1 | met on the schematic |
-| IB1 (OTA1's bias) over corners and 0-125 C: the range the OTAs are sized for | at least 5, at most 30 | 7.2243 | uA | ss_cold temp=0 | 7.2243 | 18.179 | met on the schematic |
-| Bias cell supply current, outputs included | at most 40 | 24.866 | uA | tt | 24.866 | 24.866 | met on the schematic |
+| OTA1 supply current | at most 150 | 136.09 | uA | tt | 136.09 | 136.09 | met on the schematic |
+| OTA1 folding sink current over tail current (C4) | at least 1.2 | 1.2601 |  | ff_hot temp=0 | 1.2601 | 1.2673 | met on the schematic |
+| OTA1 settling error 400 ns into phase 2, full-scale step with the input's and the DAC's charge adding (C4) | at most 0.0001 | 9.1966e-05 |  | ss_cold | 1.9989e-06 | 9.1966e-05 | met on the schematic |
+| OTA1 DC gain at zero output, fast process at 1.08 V and 125 C | at least 55 | 72.116 | dB | ff_hot vdd=1.08 | 72.116 | 72.116 | met on the schematic |
+| OTA1 DC gain at +-0.2 V per side, fast process at 1.08 V and 125 C | at least 55 | 46.752 | dB | ff_hot vdd=1.08 | 46.752 | 46.752 | missed on the schematic |
+| Bitstream mean at 0.25 FS, fast process at 1.08 V and 125 C, transistor level | at least 0.23, at most 0.27 | 0.24219 | FS | ff_hot vdd=1.08 | 0.24219 | 0.24219 | met on the schematic |
+| 1/f noise of one input pair device, 1 Hz-1 kHz, gate-referred (R11 budget 2.8 uV) | at most 2.8 | 2.2452 | uV | ss_cold temp=125 | 2.1186 | 2.2452 | met on the schematic |
+| 1/f noise of one nMOS folding sink, referred to OTA1's input (R11 budget 2.2 uV) | at most 2.2 | 1.6275 | uV | ss_cold temp=125 | 1.4499 | 1.6275 | met on the schematic |
+| 1/f noise of one pMOS load, referred to OTA1's input (R11 budget 1.4 uV) | at most 1.4 | 1.1253 | uV | ss_cold temp=125 | 1.0464 | 1.1253 | met on the schematic |
+| Noise bench self-check: a known source at OTA1's input comes back through the referral and integration (R1) | at least 0.95, at most 1.05 | 1 |  | tt temp=125 | 1 | 1 | met on the schematic |
+| IB1 (OTA1's bias) over corners and 0-125 C: the range the OTAs are sized for | at least 5, at most 30 | 7.222 | uA | ss_cold temp=0 | 7.222 | 18.163 | met on the schematic |
+| Bias cell supply current, outputs included | at most 40 | 24.859 | uA | tt | 24.859 | 24.859 | met on the schematic |
 | IB1 after a 1 us VDD ramp | at least 5, at most 30 | 7.2243 | uA | ss_cold | 7.2243 | 18.179 | met on the schematic |
 | IB1 after a 10 ms VDD ramp | at least 5, at most 30 | 7.2243 | uA | ss_cold | 7.2243 | 18.179 | met on the schematic |
 | IB1 after the core is held at zero current through the ramp and released | at least 5, at most 30 | 7.2243 | uA | ss_cold | 7.2243 | 18.179 | met on the schematic |
-| Non-overlap gap, P1D to P2 and P2D to P1 (and complements), least | at least 3 | 6.322 | ns | tt | 6.322 | 7.353 | met on the schematic |
-| Non-overlap gap, largest | at most 20 | 7.389 | ns | ss_cold | 6.353 | 7.389 | met on the schematic |
-| Spare time between P below 10 % of VDD and PD leaving 90 % (bottom-plate sampling) | at least 1 | 2.614 | ns | tt | 2.614 | 3.034 | met on the schematic |
-| Clock edges, 10-90 %, into 0.5 pF | at most 2 | 0.441 | ns | ss_cold | 0.276 | 0.441 | met on the schematic |
+| Non-overlap gap, P1D to P2 and P2D to P1 (and complements), least | at least 3 | 5.932 | ns | tt | 5.932 | 6.827 | met on the schematic |
+| Non-overlap gap, largest | at most 20 | 7.274 | ns | ss_cold | 6.266 | 7.274 | met on the schematic |
+| Spare time between P below 10 % of VDD and PD leaving 90 % (bottom-plate sampling) | at least 1 | 2.567 | ns | tt | 2.567 | 2.956 | met on the schematic |
+| Clock edges, 10-90 %, into the real tg loads plus wiring (C7) | at most 2 | 0.988 | ns | ss_cold | 0.595 | 0.988 | met on the schematic |
 | Wrong decisions at +-1 mV and +-200 mV, and Q = 0 while RSTN is low | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Comparator decision time at 1 mV overdrive | at most 10 | 1.191 | ns | ss_cold | 0.287 | 1.191 | met on the schematic |
+| Comparator decision time at 1 mV overdrive | at most 10 | 4.456 | ns | ss_cold | 1.013 | 4.456 | met on the schematic |
 | DAC selects high only with P2D and the right D (R7), checked on the comparator bench | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Least time from P2D's fall to the next edge of D | at least 1 | 6.672 | ns | tt | 6.672 | 8.046 | met on the schematic |
-| DAC selects while P2D is low | at least -0.1, at most 0.1 | 0.003 | V | ff_hot | 0.0025 | 0.003 | met on the schematic |
-| Lowest Cr top plate (summing node) of either integrator: within the rails | at least -0.1 | -0.1259 | V | ff_hot | -0.1259 | -0.0577 | missed on the schematic |
-| Highest Cr top plate of either integrator: within the lowest supply | at most 1.08 | 0.5893 | V | ss_cold | 0.5729 | 0.5893 | met on the schematic |
-| BS changes within 40 ns after CLK rises (pin table) | at most 40 | 12.929 | ns | ss_cold | 10.722 | 12.929 | met on the schematic |
-| OTA1 output CM against VOCM, phase ends from release to cycle 8 | at most 30 | 9.9484 | mV | ss_cold | 2.3039 | 9.9484 | met on the schematic |
-| OTA2 output CM against VOCM, phase ends from release to cycle 8 | at most 30 | 49.383 | mV | ss_cold | 25.406 | 49.383 | missed on the schematic |
-| Bitstream mean at 0.25 FS at the typical corner | at least 0.23, at most 0.27 | 0.25 | FS | tt | 0.25 | 0.25 | met on the schematic |
-| OTA2's input CM against VCMI at the end of the 297-cycle run (issue 4, case 1) | at least -30, at most 30 | 0.7274 | mV | ss_cold | -0.605 | 0.7274 | met on the schematic |
+| Least time from P2D's fall to the next edge of D | at least 1 | 7.277 | ns | tt | 7.277 | 9.401 | met on the schematic |
+| DAC selects while P2D is low | at least -0.1, at most 0.1 | 0.0026 | V | ss_cold | 0.0021 | 0.0026 | met on the schematic |
+| Lowest Cr top plate (summing node) of either integrator: within the rails | at least -0.1 | -0.129 | V | ff_hot | -0.129 | -0.0504 | missed on the schematic |
+| Highest Cr top plate of either integrator: within the lowest supply | at most 1.08 | 0.557 | V | ff_hot | 0.5422 | 0.557 | met on the schematic |
+| Reset released only in phase 2, no strobe while it holds, Q = 0 until the first strobe (C2) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| BS changes within 40 ns after CLK rises (pin table) | at most 40 | 14.56 | ns | ss_cold | 11.103 | 14.56 | met on the schematic |
+| OTA1 output CM against VOCM, phase ends from release to cycle 8 | at most 30 | 26.067 | mV | ff_hot | 17.722 | 26.067 | met on the schematic |
+| OTA2 output CM against VOCM, phase ends from release to cycle 8 | at most 30 | 26.368 | mV | ff_hot | 21.501 | 26.368 | met on the schematic |
+| OTA1 output CM against VOCM from release to cycle 8, each of 10 mismatch samples | at most 30 | 22.885 | mV | tt sample 1 | 14.061 | 22.885 | met on the schematic |
+| OTA2 output CM against VOCM from release to cycle 8, each of 10 mismatch samples | at most 30 | 23.92 | mV | tt sample 5 | 19.602 | 23.92 | met on the schematic |
+| Bitstream mean at 0.25 FS at the typical corner | at least 0.23, at most 0.27 | 0.24219 | FS | tt | 0.24219 | 0.24219 | met on the schematic |
+| OTA2's input CM against VCMI at the end of the 297-cycle run (issue 4, case 1) | at least -30, at most 30 | -17.634 | mV | ff_hot | -17.634 | 2.9567 | met on the schematic |
+| Noise referral: integ1 transient with a known +-1 mV source at OTA1's INN gate against the noise bench's (Cs + Cr + Cp_S)/(2 Cs) (C5) | at least 0.98, at most 1.02 | 1.0035 |  | ff_hot temp=125 | 1.001 | 1.0035 | met on the schematic |
+| First integrator's input offset in test mode, sigma, switches and charge injection included (architecture's OTA1 budget 0.8 mV) | at most 800 | 190.2 | uV | tt, sigma of 20 samples | 190.2 | 190.2 | met on the schematic |
+| Comparator input offset, sigma, mean of the up and down trip points (architecture 10 mV) | at most 10 | 7.5074 | mV | tt, sigma of 50 samples | 7.5074 | 7.5074 | met on the schematic |
+| AP and AN against VTST at a phase-1 end in test mode, the larger magnitude (C6) | at most 1 |  | mV |  |  |  | not measured |
+| Newton iterations a simulated cycle, mod_dc (297 cycles) | at most 1500 | 3886.9 |  | tt | 3732.2 | 3886.9 | missed on the schematic |
+| Newton iterations a simulated cycle, testmode (297 cycles) | at most 1500 | 8401 |  | tt vcm=0.6 | 3749.9 | 8401 | missed on the schematic |
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make modulator CORNER=tt VDD=1.2 TEMP=27` | runs the whole transistor-level modulator on the `mod_dc` deck (0.25 FS DC input, 8 reset cycles, 288 after release) at that condition and prints the bitstream mean over cycles 33-288, the power and the elapsed time. CORNER is any kit process (tt, ss, ff, sf, fs); passives are typical unless RES= or CAP= (typ, wcs, bcs) say otherwise. |
+| `make modulator CORNER=tt VDD=1.2 TEMP=27` | runs the whole transistor-level modulator on the `mod_dc` deck (0.25 FS DC input, 8 reset cycles, 288 after release) at that condition and prints the bitstream mean over cycles 33-288, the power, the cost (Newton iterations and timepoints a cycle, and how many attempts the run took), the elapsed time and the 256 bits. CORNER is any kit process (tt, ss, ff, sf, fs); passives are typical unless RES= or CAP= (typ, wcs, bcs) say otherwise. `python3 scripts/rundeck.py modulator ... --reference` forces signoff's reltol 1e-4 with a 20 ns limit (the accuracy check's reference). |
 | `make testmode VCM=0.2,0.4,0.6 TEMP=125` | runs the `testmode` deck (TM = 1, VTST = each VCM, INP/INN held at +-0.0625 V) at each level side by side and prints each bitstream mean. CORNER and VDD are optional as above. |
 | `make stress-table` | coming later (third issue): builds the degradation-rate table over the supply and temperature grid. Today it says so and exits 2. |
 | `make drift LOG=field.csv` | coming later (third issue): applies the table to a field log. Today it says so and exits 2. |
-| `make test` | the test command: prints `signoff/pending`, runs `signoff run signoff/tetdrift.toml`, and fails on SIGNOFF FAIL. |
+| `make layout` | draws the first integrator's drawn cells, caps1 and cmfb1 (`layout/integ1.py`, KLayout with the kit's PCells), into `build/layout/` (never committed). |
+| `make test` | the test command: builds the layout, prints `signoff/pending`, runs `signoff run` on `signoff/caps1.toml` and `signoff/cmfb1.toml` (drc, lvs, pex on each drawn block) and on `signoff/tetdrift.toml` (the specification, on their extraction), and fails on SIGNOFF FAIL. |
 
 `make modulator` and `make testmode` run ngspice directly on the same decks as signoff, with a
 few header lines for the condition (`scripts/rundeck.py`), so they also work at corners that
@@ -101,10 +119,11 @@ modulator run takes about half an hour (see the cost table).
 
 ## Set-up on a fresh machine
 
-The project needs, on PATH: `ngspice` (45, with OSDI), `make`, `patch`, `python3` (3.11 or newer),
-and `signoff`, the machine's sign-off command; and the IHP SG13G2 kit under `$PDK_ROOT`
-(`$PDK_ROOT/ihp-sg13g2`). `.ci/run` installs the Debian packages it can (make, patch, python3)
-and stops with a clear message when ngspice, signoff or the kit is missing. Then:
+The project needs, on PATH: `ngspice` (45, with OSDI), `klayout` (the layout script, with the
+kit's PCells), `make`, `patch`, `python3` (3.11 or newer), and `signoff`, the machine's sign-off
+command; and the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`). `.ci/run` installs the
+Debian packages it can (make, patch, python3) and stops with a clear message when ngspice,
+klayout, signoff or the kit is missing. Then:
 
     git clone <this repository> tetdrift && cd tetdrift
     bash .ci/run            # the CI: unit tests of the command checks, then make test
@@ -115,32 +134,50 @@ signed off. SIGNOFF OPEN means that every failure is on `signoff/pending`, which
 row with its best figure and reason and each part of the specification not built yet; CI passes
 on OPEN and fails on SIGNOFF FAIL or ERROR.
 
-## Cost (review R13)
+## Cost (review R13, C1)
 
-Measured in the sign-off run above (commit 439b6c3, `.ci/run` in a fresh clone, 8 cores, eight
-simulations side by side). A run's elapsed time is from its folder's start to its log's last
-write; its CPU time is the ngspice process's, read from `ps` every 20 s (so up to 20 s short);
-the whole CI's are from `/usr/bin/time -v bash .ci/run`.
+Measured in the sign-off run above (commit 43744d1, `.ci/run` in a fresh clone, 8 cores). A run's
+iterations and timepoints a cycle are ngspice's own counts (`rusage`, over every attempt the run
+made, divided by the cycles simulated, reset included; the figures `iter_per_cycle` and
+`points_per_cycle` of `benches/costs.py`); its minutes are ngspice's "Total elapsed time" in its
+log, one thread, with up to eight runs side by side; the whole CI's from `/usr/bin/time -v bash .ci/run`.
 
-| run | elapsed | CPU | note |
-|---|---|---|---|
-| mod_dc at tt (297 cycles) | 2106 s | 2081 s | about 7 s a cycle, signoff's integration settings, 20 ns step limit |
-| mod_dc at ss_cold (297 cycles) | 2126 s | 2100 s | |
-| mod_dc at ff, 1.08 V, 125 C | 2024 s | 2023 s | ran nearly alone at the end of the run |
-| whole CI (`bash .ci/run`) | 71 min 23 s | 343 min (20,561 s user + 41 s system) | over review R13's 200 CPU-minutes: on `signoff/pending` as `ci-cost` |
+| run | attempts | Newton iterations a cycle | accepted timepoints a cycle | seconds a cycle | minutes |
+|---|---|---|---|---|---|
+| mod_dc at ff_hot (297 cycles) | 1 | 3,732 | 762 | 6.6 | 32.7 |
+| mod_dc at ff_hot_vdd_1.08 (297 cycles) | 1 | 3,589 | 719 | 6.1 | 30.3 |
+| mod_dc at ss_cold (297 cycles) | 1 | 3,792 | 760 | 6.8 | 33.6 |
+| mod_dc at tt (297 cycles) | 1 | 3,887 | 777 | 7.0 | 34.5 |
+| testmode at ff_hot_vcm_0.2 (297 cycles) | 1 | 3,780 | 771 | 6.8 | 33.4 |
+| testmode at ff_hot_vcm_0.6 (297 cycles) | 1 | 3,750 | 761 | 6.4 | 31.8 |
+| testmode at ss_cold_vcm_0.2 (297 cycles) | 1 | 3,832 | 768 | 6.9 | 34.3 |
+| testmode at ss_cold_vcm_0.6 (297 cycles) | 2 | 5,135 | 960 | 8.2 | 40.7 |
+| testmode at tt_vcm_0.2 (297 cycles) | 1 | 3,896 | 787 | 7.0 | 34.5 |
+| testmode at tt_vcm_0.6 (297 cycles) | 2 | 8,401 | 1,300 | 10.7 | 53.1 |
+| cm_release at ff_hot (17 cycles) | 1 | 3,522 | 721 | 7.1 | 2.0 |
+| cm_release at ss_cold (17 cycles) | 1 | 3,613 | 725 | 6.8 | 1.9 |
+| cm_release at tt (17 cycles) | 1 | 3,639 | 735 | 6.4 | 1.8 |
+| dac_order at ff_hot (25 cycles) | 1 | 3,547 | 722 | 6.2 | 2.6 |
+| dac_order at ss_cold (25 cycles) | 1 | 3,651 | 730 | 6.5 | 2.7 |
+| dac_order at tt (25 cycles) | 1 | 3,676 | 740 | 6.4 | 2.7 |
+| cm_release, 10 mismatch samples at tt | 1,1,1,1,1,1,1,1,1,1 | 3,596-3,631 | | | 21.4 in all |
+| whole CI (`bash .ci/run`) | | | | | 68.6 elapsed; 411 CPU-minutes (24,619 s user + 59 s system) |
 
-The user commands, run in a fresh clone of commit 133ac29 on the same machine with four
-simulations side by side: `make modulator` printed a mean of +0.2500 FS and 197.8 uW in 1939 s
-(1936 s CPU), the same figures as signoff's tt run; `make testmode VCM=0.2,0.4,0.6 TEMP=125`
-printed +0.0000 at each level in 1802 s (5351 s CPU for the three runs).
+Both are over their bounds: review C1's 1,500 iterations a cycle (rows `mod_dc_iter`,
+`testmode_iter`) and review R13's 200 CPU-minutes (`ci-cost`); all three stand on
+`signoff/pending`. The ten whole-modulator runs are about nine tenths of the CPU time. Looser
+settings cost 1,400-3,000 iterations a cycle but stopped in most long runs, and a stopped first
+attempt costs more than signoff's settings from the start (docs/notes/transient-cost.md, with the
+bisection, what was ruled out, and the accuracy check of the settings against a reltol 1e-4
+reference). On a 2-core machine this CI would take over 120 minutes.
 
-The ten whole-modulator runs (mod_dc at four conditions, testmode at six) are about nine tenths
-of the CPU time. Looser integration settings were 1.5-2 times faster but stopped on
-'Timestep too small' at clock edges (docs/notes/transient-cost.md).
+The user commands were not run from a fresh clone in this session; `make modulator` at the three
+corners ran from the working tree for the accuracy check (scripts/rundeck.py, figures in the note).
 
 ## Documents
 
-- `docs/review.md`: each finding of the design review (R1-R13) and each case of issue 4, with the
-  test, run or row that shows it.
+- `docs/review.md`: each finding of the design review (R1-R13), each case of issue 4 and each
+  finding of the first circuit's review (C1-C7), with the test, run or row that shows it.
+- `docs/layout-integ1.png`: caps1 (left) and cmfb1 as `layout/integ1.py` draws them.
 - `docs/notes/`: one short note for each design failure met, with its cause and fix.
 - `signoff/pending`: what is not met or not built yet.

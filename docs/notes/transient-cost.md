@@ -96,6 +96,21 @@ Attempts on the cost (each recorded above or in the table):
 3. Circuit mends (C2 latch, C7 drivers, comparator loads): fewer stops at reltol 3e-4 (three of
    three 129-cycle runs through), about 3,000 iterations a cycle there; still over 1,500.
 
+## Accuracy of the settings (issue 6, part 1)
+Reference: signoff's settings (reltol 1e-4, 20 ns limit, the decks' first attempt today) against
+reltol 3e-4 with a 50 ns limit (the third attempt's settings), mod_dc at each corner, 297 cycles,
+by `python3 scripts/rundeck.py modulator` with and without `--reference`, outside CI, on the cells
+of commit a04853c (schematic caps1 and cmfb1; the drawn ones were switched on later).
+
+| Corner | Mean, reference | Mean, reltol 3e-4 | Bits that differ of 256 | First differing bit | Iterations a cycle, reference / 3e-4 |
+|---|---|---|---|---|---|
+| tt | 0.2500 | (its first attempt stopped at 30.27 us, 15.5 T; the second ran at the reference settings and gave the same bits) | - | - | 3,854 / - |
+| ss_cold (ss, 1.08 V, 0 C, wcs) | 0.2500 | 0.2500 | 4 | cycle 279 | 3,821 / 2,789 |
+| ff_hot (ff, 1.32 V, 125 C, bcs) | 0.2500 | 0.2500 | 16 | cycle 135 | 3,788 / 2,826 |
+
+Within the issue's 2/256 on the mean at both corners compared; the bits drift apart late in the
+window (a different path through the same idle tone), the mean not at all.
+
 ## Runs behind these figures
 All scratch runs (not signoff runs) of the whole-modulator decks, one ngspice thread each, built
 from the project's cells and decks with the kit's models at the corner named; 129 cycles
