@@ -1,7 +1,8 @@
 """Cost of a whole-modulator transient, from ngspice's own counts (review C1, R13).
 
-Run by signoff after each run of a whole-modulator deck (post = ...). Reads run.log in
-$SIGNOFF_DIR (or the folder given as the first argument): the deck prints `cycles = N` (the clock
+benches/modrun.py (signoff's runs) and scripts/rundeck.py (make modulator, make testmode) call
+per_cycle() on a run's log; `python3 benches/costs.py DIR` reads DIR/run.log (or $SIGNOFF_DIR's)
+by hand. The deck prints `cycles = N` (the clock
 cycles it simulated, reset included) and, after each transient it ran, ngspice's `rusage all`
 report ("Transient iterations = ...", "Accepted timepoints = ...", "Rejected timepoints = ...").
 Prints the Newton iterations, accepted and rejected timepoints a cycle; counts, not seconds, so
