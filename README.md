@@ -25,19 +25,16 @@ specification's locked table `signoff/tetdrift.limits.toml`.
 
 ## Results
 
-From the sign-off run of commit 43744d1: `bash .ci/run` (which runs `make test`: the layout, then
+From the sign-off run of commit 42f402e: `bash .ci/run` (which runs `make test`: the layout, then
 `signoff run` on `signoff/caps1.toml`, `signoff/cmfb1.toml` and `signoff/tetdrift.toml`, signoff
-1.6c) in a fresh clone with an empty HOME on 2026-12-23, on this project's 8-core machine. caps1
-and cmfb1 are drawn and simulated from their extraction (capacitance only); every other cell from
-its schematic ("met on the schematic"). "Where" is the corner of the worst value.
+1.6c) in a fresh clone with an empty HOME and a copy of the shared folder beside it, on 2026-12-23,
+on this project's 8-core machine: 1:15:42 elapsed, 473 CPU-minutes. caps1 and cmfb1 are drawn
+and simulated from their extraction (capacitance only); every other cell from its schematic ("met
+on the schematic"). "Where" is the corner of the worst value.
 
-That run ended **SIGNOFF FAIL**: both drawn blocks passed drc, lvs, pex and their rows (SIGNOFF
-PASS caps1, SIGNOFF PASS cmfb1), the faults check passed (4 of 4 planted faults caught), and the
-spec check failed on the rows that `signoff/pending` lists and on two more: `dac_top_min`
-(-0.129 V at ff_hot, missed, now on `signoff/pending`) and `testmode_vtst`, which is met (1.5 uV
-against 1 mV) but which signoff took for a figure without its prefix; the testmode bench now
-says `as_printed = ["tm_vtst_mv"]`, signoff's way of stating such a figure. Those two edits came
-after the run, which was not repeated in this session.
+That run ended **SIGNOFF OPEN tetdrift (not signed off)**: both drawn blocks passed drc, lvs, pex and their rows
+(SIGNOFF PASS caps1, SIGNOFF PASS cmfb1), the lock and faults checks passed (4 of 4 planted faults
+caught), and every row that failed is on `signoff/pending`. Only SIGNOFF PASS is signed off.
 
 All ten whole-modulator runs completed: eight at the first attempt, testmode at ss_cold and at tt,
 0.6 V at the second (benches/runmod.inc). The bitstream mean is 0.242 at every corner and at ff,
@@ -95,7 +92,7 @@ All ten whole-modulator runs completed: eight at the first attempt, testmode at 
 | Noise referral: integ1 transient with a known +-1 mV source at OTA1's INN gate against the noise bench's (Cs + Cr + Cp_S)/(2 Cs) (C5) | at least 0.98, at most 1.02 | 1.0035 |  | ff_hot temp=125 | 1.001 | 1.0035 | met on the schematic |
 | First integrator's input offset in test mode, sigma, switches and charge injection included (architecture's OTA1 budget 0.8 mV) | at most 800 | 190.2 | uV | tt, sigma of 20 samples | 190.2 | 190.2 | met on the schematic |
 | Comparator input offset, sigma, mean of the up and down trip points (architecture 10 mV) | at most 10 | 7.5074 | mV | tt, sigma of 50 samples | 7.5074 | 7.5074 | met on the schematic |
-| AP and AN against VTST at a phase-1 end in test mode, the larger magnitude (C6) | at most 1 |  | mV |  |  |  | not measured |
+| AP and AN against VTST at a phase-1 end in test mode, the larger magnitude (C6) | at most 1 | 0.0015198 | mV | ff_hot vcm=0.2 | 2.9269e-06 | 0.0015198 | met on the schematic |
 | Newton iterations a simulated cycle, mod_dc (297 cycles) | at most 1500 | 3886.9 |  | tt | 3732.2 | 3886.9 | missed on the schematic |
 | Newton iterations a simulated cycle, testmode (297 cycles) | at most 1500 | 8401 |  | tt vcm=0.6 | 3749.9 | 8401 | missed on the schematic |
 
