@@ -1,8 +1,8 @@
 """Cost of a whole-modulator transient, from ngspice's own counts (review C1, R13).
 
-benches/modrun.py (signoff's runs) and scripts/rundeck.py (make modulator, make testmode) call
-per_cycle() on a run's log; `python3 benches/costs.py DIR` reads DIR/run.log (or $SIGNOFF_DIR's)
-by hand. The deck prints `cycles = N` (the clock
+benches/modrun.py calls per_cycle() on the log of a short deck's run (cm_release, dac_order; the
+long decks' runs in segments sum the same counts in benches/modseg.py); `python3 benches/costs.py
+DIR` reads DIR/run.log (or $SIGNOFF_DIR's) by hand. The deck prints `cycles = N` (the clock
 cycles it simulated, reset included) and, after each transient it ran, ngspice's `rusage all`
 report ("Transient iterations = ...", "Accepted timepoints = ...", "Rejected timepoints = ...").
 Prints the Newton iterations, accepted and rejected timepoints a cycle; counts, not seconds, so

@@ -1,21 +1,23 @@
-"""Run one whole-modulator deck for signoff (its command-bench form), with the deck's own retry.
+"""Run one whole-modulator deck for signoff (its command-bench form).
 
     python3 benches/modrun.py mod_dc        (likewise testmode, cm_release, dac_order)
 
 signoff runs this once for each corner and sample with SIGNOFF_HEADER (the corner's model
 sections, options, temperature and parameters), SIGNOFF_NETLIST (the leaf cells, extracted where
-drawn) and SIGNOFF_DIR (this run's folder) set. It writes SIGNOFF_DIR/<deck>.run.sp: the header's
-lines, the cells, the bench deck benches/<deck>.sp unchanged, then the header's .param lines again
-so that they win over the deck's defaults (as in signoff's own decks), and runs ngspice on it.
+drawn) and SIGNOFF_DIR (this run's folder) set. The header's .param lines come after the bench
+deck so that they win over the deck's defaults (as in signoff's own decks).
 
-Why a command and not a plain deck: a whole-modulator transient can stop on 'Timestep too small'
-(docs/notes/transient-cost.md). benches/runmod.inc then runs it again from the start, inside the
-same ngspice session, at signoff's own settings (reltol 1e-4, 20 ns, then 10 ns); signoff voids a
-plain deck's run on the first attempt's message even when a later attempt completes. This script
-judges the run as the deck does: it failed unless the last attempt reached the end (fewer stop
-messages than attempts), and any other ngspice error fails it too. It prints the deck's figures,
-`attempts`, the cost a cycle (benches/costs.py, counting every attempt) and, for dac_order, the
-figures of benches/dac_order.py. It exits non-zero on a failed run or a missing figure.
+The long decks (mod_dc, testmode: 297 cycles) run in segments through benches/modseg.py, which
+starts a segment again from its last checkpoint when one stops on 'Timestep too small'
+(docs/notes/transient-cost.md) and measures the figures from the joined segments; it writes the
+256 bits to SIGNOFF_DIR/bits.txt and a line a segment to SIGNOFF_DIR/segments.txt. The short decks
+(cm_release, dac_order) run whole as <deck>.run.sp, with their own second and third attempt
+(benches/runmod.inc): signoff voids a plain deck's run on the first attempt's stop message even
+when a later attempt completes. Such a run failed unless the last attempt reached the end (fewer
+stop messages than attempts); any other ngspice error fails it too.
+Prints the figures and the cost a cycle (ngspice's own counts over every segment or attempt:
+benches/costs.py, benches/modseg.py) and, for dac_order, the figures of benches/dac_order.py. It
+exits non-zero on a failed run or a missing figure.
 """
 import importlib.util
 import os
@@ -56,6 +58,18 @@ def main():
     head = header.read_text().splitlines()
     params = [line for line in head if line.lower().startswith(".param")]
     others = [line for line in head if not line.lower().startswith(".param")]
+    if deck in ("mod_dc", "testmode"):
+        modseg = load("modseg")
+        try:
+            figures, bits, notes = modseg.run(deck, folder, others + [f'.include "{netlist}"'], params,
+                                              dict(os.environ), note=lambda line: print(line, file=sys.stderr))
+        except modseg.RunFailed as error:
+            fail(str(error))
+        (folder / "bits.txt").write_text(" ".join(map(str, bits)) + "\n")
+        (folder / "segments.txt").write_text("\n".join(notes) + "\n")
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return
     lines = [f"* {deck}: written by benches/modrun.py from signoff's header and cells"] + others
     lines += [f'.include "{netlist}"', f'.include "{ROOT / "benches" / (deck + ".sp")}"'] + params
     run_sp = folder / f"{deck}.run.sp"

@@ -1,5 +1,6 @@
-* runmod.inc: the ngspice control block that runs a whole-modulator transient of tetdrift_tb.inc.
-* Included by each whole-modulator deck after its .control block of `save` lines and before the
+* runmod.inc: the ngspice control block that runs a short whole-modulator transient of
+* tetdrift_tb.inc (cm_release, dac_order: 17 and 25 cycles; the long decks run in segments through
+* benches/runseg.inc). Included by the deck after its .control block of `save` lines and before the
 * blocks that measure (control blocks run in the order they stand).
 * A run that stops short of tstop ('Timestep too small': docs/notes/transient-cost.md) is run again
 * from the start with other settings, each of which takes another path through the clock edges:

@@ -1,7 +1,8 @@
 * tetdrift_tb.inc: the bench harness that the whole-modulator decks (mod_dc, testmode, cm_release,
 * dac_order) include. It loads the levels above the leaf cells, places the modulator with the
 * architecture's bench levels, runs the clock from t = 0, holds RSTN low for eight clocked cycles
-* and releases it on CLK's fall (review R4).
+* and releases it on CLK's fall (review R4). Time is absolute: a segment that starts from a
+* checkpoint at tck0 (benches/modseg.py) sees the same clock and RSTN.
 * Parameters (the deck sets them before including this file; signoff's later .param lines win):
 *   vdd, vin (differential input, V), vcm (the VTST level, V), tm (0 or 1), ncyc (cycles after
 *   release). Parameters that follow the corner or a row (vdd, vcm) are used only in element lines.
@@ -12,19 +13,24 @@
 .include ../ip/integ1.spice
 .include ../ip/integ2.spice
 .include ../ip/tetdrift.spice
-.param tclk={1/512k} trel={9/512k} tstop={(9+ncyc)/512k+10n}
-* Transient settings of every whole-modulator deck (docs/notes/transient-cost.md): one place, so that
-* the decks agree and a reference run can override them with later .option and .param lines (the
-* last one wins): scripts/rundeck.py --reference runs signoff's reltol 1e-4 with a 20 ns limit.
-* First attempt: signoff's own settings (gear, reltol 1e-4, trtol 7) with a 20 ns step limit, about
-* 4,000 iterations a cycle. Looser settings are cheaper when they run through (reltol 3e-4 with a
-* 50 ns limit: about 3,000) but stopped far more often: in 3 of 11 cm_release runs of 17 cycles on
-* the drawn cells, and in the first mod_dc run of the accuracy check, so a first attempt there costs
-* more on average than this one. benches/runmod.inc runs again when an attempt stops.
+.param tclk={1/512k} trel={9/512k}
+* Transient settings of every whole-modulator deck (docs/notes/transient-cost.md): signoff's own
+* (gear, reltol 1e-4, trtol 7) with a 20 ns step limit, about 3,800 iterations a cycle. The long
+* decks (mod_dc, testmode) run in segments through benches/modseg.py, which starts a segment again
+* from its last checkpoint where one stops; the short ones (cm_release, dac_order) run again from
+* the start (benches/runmod.inc). Cheaper settings tried in segments (reltol 1e-3 or 3e-4, trtol
+* 15 or 40, limits of 50 or 100 ns; reltol 1e-3 with trtol 7 and 20 ns) moved the bitstream
+* means by 3/256 to 22/256 in some runs (the note's table).
 .option reltol=1e-4 trtol=7
 .param tmax=20n
-* tstop as a vector for the control blocks (benches/runmod.inc)
+* A segment of a long run starts at absolute time tck0 (0 for a whole run; benches/modseg.py sets
+* it for a segment that starts from a checkpoint) and ends at tseg or at the run's end, whichever
+* is first; tstop is the segment's length. The clock and RSTN below keep absolute time.
+.param tck0=0 tseg=1
+.param tend={(9+ncyc)/512k+10n} tstop={min(tend, tseg) - tck0}
+* tstop and tck0 as vectors for the control blocks (benches/runmod.inc, benches/runseg.inc)
 .csparam tstopv={tstop}
+.csparam tck0v={tck0}
 VDD vdd 0 {vdd}
 VREFP vrefp 0 1.0
 VREFN vrefn 0 0
@@ -34,12 +40,17 @@ VINP inp 0 {vdd/2 + vin/2}
 VINN inn 0 {vdd/2 - vin/2}
 VTST vtst 0 {vcm}
 VTM tm 0 {tm*vdd}
-VCLK clk 0 pulse(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
-VRST rstn 0 pwl(0 0 {trel} 0 {trel+1n} {vdd})
+* CLK in absolute time: tph is where the segment starts within a clock period (0 for a whole run).
+.param tph={tck0 - floor(tck0/tclk)*tclk}
+VCLK clk 0 pulse(0 {vdd} {tclk/2 - tph} 1n 1n {tclk/2-1n} {tclk})
+* RSTN low until trel (absolute); a segment that starts after the release holds it high.
+.param rst0={tck0 > trel ? vdd : 0} trel1={max(trel - tck0, 1n)}
+VRST rstn 0 pwl(0 {rst0} {trel1} {rst0} {trel1+1n} {vdd})
 XDUT vdd 0 inp inn vtst tm vrefp vrefn vcmi vocm clk rstn bs tetdrift
 CBS bs 0 1p
 * Capacitor-only nodes start where reset puts them (review R4): OTA inputs and summing nodes at
-* VCMI, outputs at VOCM, Cr bottoms at the references' mid-level.
+* VCMI, outputs at VOCM, Cr bottoms at the references' mid-level. A segment that starts from a
+* checkpoint includes the checkpoint's .ic lines after these (the last .ic of a node wins).
 .ic v(xdut.xi1.gp)=0.2 v(xdut.xi1.gn)=0.2 v(xdut.xi2.gp)=0.2 v(xdut.xi2.gn)=0.2
 + v(xdut.xi1.sp)=0.2 v(xdut.xi1.sn)=0.2 v(xdut.xi2.sp)=0.2 v(xdut.xi2.sn)=0.2
 + v(xdut.x1p)={vdd/2} v(xdut.x1n)={vdd/2} v(xdut.x2p)={vdd/2} v(xdut.x2n)={vdd/2}

@@ -1,26 +1,24 @@
 """Run a whole-modulator bench deck with ngspice directly, at any kit process, supply and temperature.
 
-Used by `make modulator` and `make testmode`. It writes a run deck of a few header lines (the kit's
-model sections for the process, the temperature, the leaf cells of signoff/tetdrift.toml's library)
-around the unchanged bench deck, with the condition's .param lines last, so that they win as they
-do in signoff. Each run has its own folder under build/make/ and one ngspice thread.
+Used by `make modulator` and `make testmode`. It runs the deck in segments through
+benches/modseg.py (as signoff's runs do) with a few header lines for the condition (the kit's
+model sections for the process, the temperature, the leaf cells of signoff/tetdrift.toml's
+library, schematic) and the condition's .param lines last, so that they win as they do in
+signoff. Each run has its own folder under build/make/ and one ngspice thread a segment.
 
     python3 scripts/rundeck.py modulator --corner ss --vdd 1.08 --temp 0
     python3 scripts/rundeck.py testmode --vcm 0.2,0.4,0.6 --temp 125
     python3 scripts/rundeck.py modulator --corner ss --vdd 1.08 --temp 0 --res wcs --cap wcs --reference
 
---reference runs the deck at signoff's reltol 1e-4 with a 20 ns step limit whatever the
-whole-modulator decks' own settings (benches/tetdrift_tb.inc) are: the reference of the accuracy
-check of other settings (docs/notes/transient-cost.md). Today the decks' first attempt uses the
-same settings; a stopped attempt is run again with others (benches/runmod.inc). Each run also prints its Newton iterations a
-cycle (benches/costs.py) and its bits.
+--reference starts the segments at signoff's reltol 1e-4 with a 20 ns step limit instead of the
+decks' own settings (benches/tetdrift_tb.inc): the reference of the accuracy check
+(docs/notes/transient-cost.md). Each run prints its Newton iterations a cycle (ngspice's counts
+over every segment), its segments and its bits.
 """
 import argparse
 import concurrent.futures
 import importlib.util
 import os
-import re
-import subprocess
 import sys
 import time
 import tomllib
@@ -71,16 +69,18 @@ def leaf_cells():
     return [ROOT / library["schematic"].format(cell=cell) for cell in library["cells"]]
 
 
-def costs_of(text):
-    """Iterations and timepoints a cycle, by benches/costs.py's reading of a run's log."""
-    spec = importlib.util.spec_from_file_location("costs", ROOT / "benches/costs.py")
+def load(name):
+    """A module of benches/ (benches/modseg.py: the segmented whole-modulator run)."""
+    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
-    return module.per_cycle(text)
+    return module
 
 
 def run(deck, process, res, cap, vdd, temp, params, tag, reference=False):
-    """One ngspice run; returns (figures, elapsed seconds, log path). Raises RuntimeError on a failed run."""
+    """One whole run in segments (benches/modseg.py); returns (figures, elapsed seconds, folder).
+
+    Raises RuntimeError on a failed run."""
     pdk = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
     models = pdk / "libs.tech/ngspice/models"
     if not (models / "cornerMOSlv.lib").exists():
@@ -90,41 +90,25 @@ def run(deck, process, res, cap, vdd, temp, params, tag, reference=False):
     osdi = sorted((pdk / "libs.tech/ngspice/osdi").glob("*.osdi"))
     (folder / ".spiceinit").write_text("\n".join(
         ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"] + [f"osdi '{p}'" for p in osdi]) + "\n")
-    lines = [f"* {deck} at {process}, {vdd:g} V, {temp:g} C (res {res}, cap {cap}), written by scripts/rundeck.py",
-             f".lib {models}/cornerMOSlv.lib mos_{process}",
-             f".lib {models}/cornerRES.lib res_{res}",
-             f".lib {models}/cornerCAP.lib cap_{cap}",
-             ".option seed=1 method=gear reltol=1e-4",
-             f".temp {temp:g}"]
-    lines += [f'.include "{path}"' for path in leaf_cells()]
-    lines += [f'.include "{ROOT / "benches" / (deck + ".sp")}"', f".param vdd={vdd:g}"]
-    lines += [f".param {name}={value:g}" for name, value in params.items()]
-    if reference:
-        lines += [".option reltol=1e-4 trtol=7", ".param tmax=20n"]
-    (folder / "run.sp").write_text("\n".join(lines + [".end"]) + "\n")
+    head = [f"* {deck} at {process}, {vdd:g} V, {temp:g} C (res {res}, cap {cap}), written by scripts/rundeck.py",
+            f".lib {models}/cornerMOSlv.lib mos_{process}",
+            f".lib {models}/cornerRES.lib res_{res}",
+            f".lib {models}/cornerCAP.lib cap_{cap}",
+            ".option seed=1 method=gear reltol=1e-4",
+            f".temp {temp:g}"]
+    head += [f'.include "{path}"' for path in leaf_cells()]
+    lines = [f".param vdd={vdd:g}"] + [f".param {name}={value:g}" for name, value in params.items()]
+    modseg = load("modseg")
     start = time.monotonic()
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                              env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
-    elapsed = time.monotonic() - start
-    text = (folder / "run.log").read_text(errors="replace")
-    bad = [line for line in text.split("\n")
-           if re.search(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Unable to open", line)]
-    figures = {m[1]: float(m[2]) for m in re.finditer(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text)}
-    # benches/runmod.inc runs again when an attempt stops: the run failed only if every attempt did.
-    stops = [line for line in text.split("\n") if "Timestep too small" in line]
-    if len(stops) >= figures.get("attempts", 1):
-        bad += stops
-    if done.returncode or bad or "mean" not in figures:
-        reason = bad[0].strip() if bad else f"exit code {done.returncode}" if done.returncode else "no mean printed"
-        raise RuntimeError(f"{tag}: ngspice failed ({reason}); see {(folder / 'run.log').relative_to(ROOT)}")
     try:
-        figures.update({f"{name}_per_cycle": value for name, value in costs_of(text).items()})
-    except ValueError as error:
-        raise RuntimeError(f"{tag}: {error}; see {(folder / 'run.log').relative_to(ROOT)}") from None
-    bits = re.search(r'(?m)^"?bits: ([01 ]+)"?\s*$', text)
-    figures["bits"] = bits[1].split() if bits else []
-    return figures, elapsed, folder / "run.log"
+        figures, bits, notes = modseg.run(deck, folder, head, lines, os.environ | {"SPICE_USERINIT_DIR": str(folder)},
+                                          reference=reference, note=lambda line: None)
+    except modseg.RunFailed as error:
+        raise RuntimeError(f"{tag}: {error}") from None
+    elapsed = time.monotonic() - start
+    (folder / "segments.txt").write_text("\n".join(notes) + "\n")
+    figures["bits"] = [str(bit) for bit in bits]
+    return figures, elapsed, folder
 
 
 def main():
@@ -157,10 +141,10 @@ def main():
             print(f"modulator at {process}, {vdd:g} V, {temp:g} C (res {res}, cap {cap}), 0.25 FS DC input:")
             print(f"  bitstream mean  {figures['mean']:+.4f} FS (0.25 applied; cycles 33-288 after release)")
             print(f"  power           {figures.get('p_uw', float('nan')):.1f} uW")
-            print(f"  cost            {figures['iterations_per_cycle']:.0f} Newton iterations and "
-                  f"{figures['accepted_per_cycle']:.0f} accepted timepoints a cycle, "
-                  f"{figures.get('attempts', 1):g} attempt(s)")
-            print(f"  elapsed         {elapsed:.0f} s   (log: {log.relative_to(ROOT)})")
+            print(f"  cost            {figures['iter_per_cycle']:.0f} Newton iterations and "
+                  f"{figures['points_per_cycle']:.0f} accepted timepoints a cycle, "
+                  f"{figures['segments']} segment(s)")
+            print(f"  elapsed         {elapsed:.0f} s   (segments: {(log / 'segments.txt').relative_to(ROOT)})")
             print(f"  bits 33-288     {''.join(figures['bits'])}")
         else:
             with concurrent.futures.ThreadPoolExecutor(len(levels)) as pool:
@@ -170,7 +154,7 @@ def main():
             print(f"test mode at {process}, {vdd:g} V, {temp:g} C (res {res}, cap {cap}): bitstream mean, cycles 33-288")
             print("  " + "".join(f"{'VCM=' + format(level, 'g') + ' V':>14}" for level in levels))
             print("  " + "".join(f"{figures['mean']:>+14.4f}" for figures, _, _ in results))
-            print("  " + "".join(f"{figures['iterations_per_cycle']:>10.0f} it/c" for figures, _, _ in results)
+            print("  " + "".join(f"{figures['iter_per_cycle']:>10.0f} it/c" for figures, _, _ in results)
                   + "   (Newton iterations a cycle)")
             print(f"  elapsed {max(e for _, e, _ in results):.0f} s (runs side by side)")
     except RuntimeError as error:

@@ -100,7 +100,7 @@ All ten whole-modulator runs completed: eight at the first attempt, testmode at 
 
 | command | what it does |
 |---|---|
-| `make modulator CORNER=tt VDD=1.2 TEMP=27` | runs the whole transistor-level modulator on the `mod_dc` deck (0.25 FS DC input, 8 reset cycles, 288 after release) at that condition and prints the bitstream mean over cycles 33-288, the power, the cost (Newton iterations and timepoints a cycle, and how many attempts the run took), the elapsed time and the 256 bits. CORNER is any kit process (tt, ss, ff, sf, fs); passives are typical unless RES= or CAP= (typ, wcs, bcs) say otherwise. `python3 scripts/rundeck.py modulator ... --reference` forces signoff's reltol 1e-4 with a 20 ns limit (the accuracy check's reference). |
+| `make modulator CORNER=tt VDD=1.2 TEMP=27` | runs the whole transistor-level modulator on the `mod_dc` deck (0.25 FS DC input, 8 reset cycles, 288 after release) at that condition and prints the bitstream mean over cycles 33-288, the power, the cost (Newton iterations and timepoints a cycle, and how many segments the run took), the elapsed time and the 256 bits. It runs in segments as signoff's runs do (`benches/modseg.py`: a segment that stops starts again from its last checkpoint). CORNER is any kit process (tt, ss, ff, sf, fs); passives are typical unless RES= or CAP= (typ, wcs, bcs) say otherwise. `python3 scripts/rundeck.py modulator ... --reference` starts at signoff's reltol 1e-4 with a 20 ns limit (the accuracy check's reference). |
 | `make testmode VCM=0.2,0.4,0.6 TEMP=125` | runs the `testmode` deck (TM = 1, VTST = each VCM, INP/INN held at +-0.0625 V) at each level side by side and prints each bitstream mean. CORNER and VDD are optional as above. |
 | `make stress-table` | coming later (third issue): builds the degradation-rate table over the supply and temperature grid. Today it says so and exits 2. |
 | `make drift LOG=field.csv` | coming later (third issue): applies the table to a field log. Today it says so and exits 2. |
@@ -111,8 +111,8 @@ All ten whole-modulator runs completed: eight at the first attempt, testmode at 
 few header lines for the condition (`scripts/rundeck.py`), so they also work at corners that
 signoff does not list. A bad corner name, a non-number or an empty list is refused with the valid
 choices named, and nothing runs; a VDD, TEMP or VCM outside the specification's range runs with a
-warning. Each run has its own folder under `build/make/` and uses one ngspice thread; a full
-modulator run takes about half an hour (see the cost table).
+warning. Each run has its own folder under `build/make/` (a subfolder a segment, and
+`segments.txt`, a line a segment) and uses one ngspice thread; see the cost table for its time.
 
 ## Set-up on a fresh machine
 

@@ -62,32 +62,85 @@ a long step is not bounded, which fits but was not shown.
   3,050, 2,900 and 2,930 iterations a cycle).
 - A tie-break hysteresis in the comparator was tried and taken out (docs/notes/comparator-tie-break.md).
 
-## Settings
-The whole-modulator decks take their settings from one place, `benches/tetdrift_tb.inc`, and run
-through `benches/runmod.inc`:
-- first attempt: signoff's own settings (gear, reltol 1e-4, trtol 7) with a 20 ns step limit;
-- if it stops: the same tolerances with a 10 ns limit; if that stops too: reltol 3e-4 with a 50 ns
-  limit. Each takes another path through the edges; every figure comes from the last, complete
-  attempt, and the deck prints `attempts` and the cost counted over all attempts.
-signoff voids a plain deck's run on the first attempt's 'Timestep too small' even when a later
-attempt completes, so these four decks run through `benches/modrun.py` (signoff's command-bench
-form: signoff's header and cells, the deck unchanged), which fails a run only if every attempt
-stopped or ngspice reported another error.
+## A stop that cost a whole run (issue 6, part 1, second session)
+Until commit 9e624c7 a stopped run was run again from t = 0 (benches/runmod.inc), so a stop late
+in a 297-cycle run doubled its cost: testmode at tt, 0.6 V took 53 of its 60 minutes in the
+sign-off run of 43744d1. The CI run of 9e624c7 ended SIGNOFF FAIL ('failed: spec': a row not on
+signoff/pending) after 85 minutes; the part of its output on record (`issues ci`, its last lines)
+does not show which row. Both ways a long run can fail that way were seen: the time-out above, and a
+run whose every attempt stops (mod_dc at tt, 1.08 V, in this session's reference runs: attempt 1
+stopped at 256.8 us, attempt 2 at 57.6 us; the run was stopped by hand).
 
-Why not looser settings first: they cost less when they run through (reltol 3e-4 with a 50 ns
-limit about 3,000 iterations a cycle; reltol 1e-3 with trtol 15 about 1,400) but they stop far more
-often. On the final circuit (drawn caps1 and cmfb1 extracted, OTA1 resized for C4, sized reset ties)
-reltol 3e-4 stopped in 3 of 11 cm_release runs of 17 cycles (tt, nominal and 10 mismatch samples)
-and in the first 297-cycle mod_dc run of the accuracy check at tt; reltol 1e-3 stopped in 3 of 4
-129-cycle runs. A stopped first attempt costs its cycles and then a whole run at the next
-settings, so on these rates a cheap first attempt costs more on average.
+## The segmented run
+The long decks (mod_dc, testmode) now run in segments (`benches/modseg.py`, the control block
+`benches/runseg.inc`). A segment pauses at checkpoints, (n + 1/4) T for n = 12, 16, 20, ... (the
+middle of phase 2, nothing switching), and writes every node voltage there with ngspice's
+`wrnodev`; when it stops, the next segment starts from its last checkpoint: the checkpoint's .ic
+lines after the deck's, and the clock and RSTN in absolute time (`tck0` in
+`benches/tetdrift_tb.inc`). So a stop costs at most the four cycles since the checkpoint and one
+restart. A start from a checkpoint takes another path through the edges; where it stops again
+before its first checkpoint, the next one steps up a ladder (a 10 ns limit, then reltol 3e-4
+with 50 ns) for two checkpoints and hands back. The
+figures are measured in Python from the joined segments (the meas lines they replace read the
+same instants and the same trapezoidal mean); the cost is ngspice's counts over every segment.
+
+Checked: a restart reproduces the uninterrupted run (tt, reltol 1e-3, trtol 15, 100 ns, 40 cycles, one checkpoint
+at 25.25 T: OTA1's output at the next cycle ends within 1.5 uV, the bits the same); ngspice's
+snapshots (snsave, snload) restore a run exactly, but its options cannot be changed on resume, so
+they cannot take a stopped run through the edge on other settings, and are not used.
+Three faults of the first cut, found in these runs and mended: ngspice's messages (stderr) cut
+into the printed checkpoint times (stdout) in one log, so that a checkpoint went uncounted and a
+restart took the one before (two mod_dc runs at ff_hot, left out of the table below; for every
+run in the table each restart's checkpoint file was checked against the time wrnodev records in
+it); the logs are now two files and the checkpoint file is picked by that time. A transient that
+stops on the step right after the first point past a checkpoint time returns as if paused there:
+such a checkpoint is not used (checkpoints go to two files in turn, so the one before is still
+there). And `stop when time > $&tc` reads tc to six digits, so a pause can come just before tc:
+the control block allows 1 ns.
+
+## Settings
+`benches/tetdrift_tb.inc` holds the settings of all four whole-modulator decks: signoff's own
+(gear, reltol 1e-4, trtol 7) with a 20 ns step limit. The long decks run in segments (above); the
+short ones (cm_release, dac_order: 17 and 25 cycles) keep the retry from the start
+(`benches/runmod.inc`: 10 ns, then reltol 3e-4 with 50 ns). All four run through
+`benches/modrun.py` (signoff's command-bench form), because signoff voids a plain deck's run on a
+stop message even when the run completes.
+
+With stops cheap, cheaper settings were tried on cost and accuracy alone. Each row is one
+297-cycle run in segments on the cells of this commit (drawn caps1 and cmfb1 extracted, signoff's
+header and netlist of the corner), one ngspice thread, outside CI, by a scratch driver that calls
+benches/modseg.py with the first settings replaced. "Reference" is the same deck at signoff's
+settings: mod_dc from `signoff sim signoff/tetdrift.toml mod_dc` at 9e624c7 (one piece, no stop;
+its 256 bits are the same at tt, ss_cold and ff_hot), testmode from the sign-off run of 42f402e
+(README). Two rows are left out: two mod_dc runs at ff_hot whose restart took the wrong
+checkpoint (the first fault above).
+
+| Settings (reltol, trtol, limit) | Run | Restarts | Iterations a cycle | Mean | Reference mean | Mean moved by |
+|---|---|---|---|---|---|---|
+| 1e-3, 15, 100 ns | mod_dc tt | 5 | 1,617 | 0.2422 | 0.2422 | 0 |
+| 1e-3, 15, 100 ns | mod_dc ss_cold | 4 | 1,558 | 0.2422 | 0.2422 | 0 |
+| 1e-3, 15, 100 ns | testmode ss_cold, 0.6 V | 3 | 1,538 | 0.0625 | 0 | 8/256 |
+| 3e-4, 15, 100 ns | mod_dc ff_hot | 3 | 2,399 | 0.1875 | 0.2422 | 7/256 |
+| 3e-4, 15, 100 ns | testmode ss_cold, 0.6 V | 3 | 2,322 | 0.0234 | 0 | 3/256 |
+| 3e-4, 15, 100 ns | testmode tt, 0.6 V | 0 | 2,393 | 0.0078 | 0 | 1/256 |
+| 1e-4, 40, 50 ns | testmode ss_cold, 0.6 V | 0 | 2,429 | 0.0078 | 0 | 1/256 |
+| 1e-4, 40, 50 ns | testmode tt, 0.6 V | 1 | 2,564 | 0.0078 | 0 | 1/256 |
+| 1e-3, 7, 20 ns | testmode ss_cold, 0.6 V | 5 | 2,154 | 0 | 0 | 0 |
+| 1e-3, 7, 20 ns | testmode tt, 0.6 V | 2 | 1,982 | 0.1094 | 0 | 14/256 |
+| 1e-3, 7, 20 ns | testmode ff_hot, 0.2 V | 0 | 1,842 | 0.0078 | 0 | 1/256 |
+| 1e-3, 7, 20 ns | testmode tt, 0.2 V (through benches/modrun.py, as signoff runs it) | 3 | 2,010 | 0.0078 | 0.0078 | 0 |
+| 1e-3, 7, 20 ns | mod_dc tt | 1 | 1,954 | 0.3281 | 0.2422 | 11/256 (bits apart from cycle 125) |
+| 1e-3, 7, 20 ns | mod_dc ff_hot | 1 | 1,874 | 0.2500 | 0.2422 | 1/256 (bits apart from cycle 125) |
+
+(A mean moves by 2 bits in 256 for each bit that turns; "1/256" is one bit.) Every setting
+cheaper than signoff's own moved some mean by more than the issue's 2/256, some by far more than
+the locked test-mode limit of 0.012 (3/256): the run at reltol 1e-3 and 20 ns at tt shows bursts of
+ones (111110001111111) in the idle tone from about cycle 125, which the reference does not. So
+the decks keep signoff's settings, and the segments serve only to make a stop cheap.
 
 The cost rows (`mod_dc_iter`, `testmode_iter`: at most 1,500 iterations a cycle) are therefore
-not met: three recorded attempts below (looser tolerances, a longer step limit, the circuit mends),
-none reaching 1,500 a cycle in conversion with a run that completes reliably. They stand on
-`signoff/pending` with their measured figures; so does `ci-cost`.
-
-Attempts on the cost (each recorded above or in the table):
+not met; they stand on `signoff/pending` with their measured figures, and so does `ci-cost`.
+Attempts on the cost (each recorded above or in the tables):
 1. Looser tolerances on the first circuit (reltol 1e-3, 2e-3, trtol 15, abstol 1e-10, gmin
    1e-10, vntol 1e-5, KLU): 1,300-1,900 iterations a cycle in the 17-cycle bench, but stops in most
    129-cycle runs.
@@ -95,8 +148,11 @@ Attempts on the cost (each recorded above or in the table):
    (about 40 of 170 timepoints a half cycle came from a 20 ns limit), but stops at breakpoints rose.
 3. Circuit mends (C2 latch, C7 drivers, comparator loads): fewer stops at reltol 3e-4 (three of
    three 129-cycle runs through), about 3,000 iterations a cycle there; still over 1,500.
+4. The segmented run, which makes a stop cost a few cycles, with cheaper settings (table above):
+   1,540-2,560 iterations a cycle, but every cheaper setting moved some bitstream mean by more
+   than 2/256.
 
-## Accuracy of the settings (issue 6, part 1)
+## Accuracy of the settings, first check (issue 6, part 1, first session)
 Reference: signoff's settings (reltol 1e-4, 20 ns limit, the decks' first attempt today) against
 reltol 3e-4 with a 50 ns limit (the third attempt's settings), mod_dc at each corner, 297 cycles,
 by `python3 scripts/rundeck.py modulator` with and without `--reference`, outside CI, on the cells
