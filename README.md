@@ -25,20 +25,23 @@ specification's locked table `signoff/tetdrift.limits.toml`.
 
 ## Results
 
-From the sign-off run of commit 42f402e: `bash .ci/run` (which runs `make test`: the layout, then
-`signoff run` on `signoff/caps1.toml`, `signoff/cmfb1.toml` and `signoff/tetdrift.toml`, signoff
-1.6c) in a fresh clone with an empty HOME and a copy of the shared folder beside it, on 2026-12-23,
-on this project's 8-core machine: 1:15:42 elapsed, 473 CPU-minutes. caps1 and cmfb1 are drawn
-and simulated from their extraction (capacitance only); every other cell from its schematic ("met
-on the schematic"). "Where" is the corner of the worst value.
+From the sign-off run of commit caaf7e6: `bash .ci/run` (which runs `make test`: the layout, then
+`signoff run` on `signoff/caps1.toml`, `signoff/cmfb1.toml` and `signoff/tetdrift.toml`) in a
+fresh clone with an empty HOME and a copy of the shared folder beside it, on 2026-12-23, on this
+project's 8-core machine (with one `make modulator` run from another clone beside it for part of
+the time): 1:29:42 elapsed, 493 CPU-minutes (29,519 s user + 82 s system). caps1 and cmfb1 are
+drawn and simulated from their extraction (capacitance only); every other cell from its schematic
+("met on the schematic"). "Where" is the corner of the worst value.
 
-That run ended **SIGNOFF OPEN tetdrift (not signed off)**: both drawn blocks passed drc, lvs, pex and their rows
-(SIGNOFF PASS caps1, SIGNOFF PASS cmfb1), the lock and faults checks passed (4 of 4 planted faults
-caught), and every row that failed is on `signoff/pending`. Only SIGNOFF PASS is signed off.
+That run ended **SIGNOFF OPEN tetdrift (not signed off)**: both drawn blocks passed drc, lvs, pex
+and their rows (SIGNOFF PASS caps1, SIGNOFF PASS cmfb1), the lock and faults checks passed (4 of 4
+planted faults caught), and every row that failed is on `signoff/pending` (spec: 44 of 51 items
+passed). Only SIGNOFF PASS is signed off.
 
-All ten whole-modulator runs completed: eight at the first attempt, testmode at ss_cold and at tt,
-0.6 V at the second (benches/runmod.inc). The bitstream mean is 0.242 at every corner and at ff,
-1.08 V, 125 C; test mode reads 0 in five runs and +0.0078 at tt, 0.2 V.
+All ten long whole-modulator runs completed, in segments (`benches/modseg.py`): nine in one
+piece, testmode at ss_cold, 0.6 V in two (it stopped at 420.9 us and went on from the checkpoint
+at 414.6 us). The bitstream mean is 0.242 at every corner and at ff, 1.08 V, 125 C; test mode
+reads 0 in all six runs.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -46,7 +49,7 @@ All ten whole-modulator runs completed: eight at the first attempt, testmode at 
 | First OTA DC gain at zero differential output, extracted | at least 55 | 76.46 | dB | ss_cold temp=125 | 76.46 | 85.943 | met on the schematic |
 | First OTA input offset, sigma, untrimmed, fixed-seed mismatch | at most 1.5 | 0.20695 | mV | tt, sigma of 50 samples | 0.20695 | 0.20695 | met on the schematic |
 | Bitstream mean with a 0.25 FS DC input, 256 cycles after 32 cycles of settling, transistor level | at least 0.23, at most 0.27 | 0.24219 | FS | tt | 0.24219 | 0.24219 | met on the schematic |
-| Test mode, input shorted to a 0.2 V or 0.6 V common mode: bitstream mean, same window, transistor level | at least -0.012, at most 0.012 | 0.0078125 | FS | tt vcm=0.2 | 0 | 0.0078125 | met on the schematic |
+| Test mode, input shorted to a 0.2 V or 0.6 V common mode: bitstream mean, same window, transistor level | at least -0.012, at most 0.012 | 0 | FS | tt vcm=0.2 | 0 | 0 | met on the schematic |
 | SNDR at -6 dBFS in 1 kHz, real-number model with the corner's block parameters | at least 82 |  | dB |  |  |  | not measured |
 | Model against transistors: difference of bitstream means at 0.25 FS, same window | at most 0.01 |  | FS |  |  |  | not measured |
 | Power drawn from the supply and the references while converting, typical corner | at most 650 | 232.32 | uW | tt | 232.32 | 232.32 | met on the schematic |
@@ -88,13 +91,13 @@ All ten whole-modulator runs completed: eight at the first attempt, testmode at 
 | OTA1 output CM against VOCM from release to cycle 8, each of 10 mismatch samples | at most 30 | 22.885 | mV | tt sample 1 | 14.061 | 22.885 | met on the schematic |
 | OTA2 output CM against VOCM from release to cycle 8, each of 10 mismatch samples | at most 30 | 23.92 | mV | tt sample 5 | 19.602 | 23.92 | met on the schematic |
 | Bitstream mean at 0.25 FS at the typical corner | at least 0.23, at most 0.27 | 0.24219 | FS | tt | 0.24219 | 0.24219 | met on the schematic |
-| OTA2's input CM against VCMI at the end of the 297-cycle run (issue 4, case 1) | at least -30, at most 30 | -17.634 | mV | ff_hot | -17.634 | 2.9567 | met on the schematic |
+| OTA2's input CM against VCMI at the end of the 297-cycle run (issue 4, case 1) | at least -30, at most 30 | -17.633 | mV | ff_hot | -17.633 | 2.9448 | met on the schematic |
 | Noise referral: integ1 transient with a known +-1 mV source at OTA1's INN gate against the noise bench's (Cs + Cr + Cp_S)/(2 Cs) (C5) | at least 0.98, at most 1.02 | 1.0035 |  | ff_hot temp=125 | 1.001 | 1.0035 | met on the schematic |
 | First integrator's input offset in test mode, sigma, switches and charge injection included (architecture's OTA1 budget 0.8 mV) | at most 800 | 190.2 | uV | tt, sigma of 20 samples | 190.2 | 190.2 | met on the schematic |
 | Comparator input offset, sigma, mean of the up and down trip points (architecture 10 mV) | at most 10 | 7.5074 | mV | tt, sigma of 50 samples | 7.5074 | 7.5074 | met on the schematic |
-| AP and AN against VTST at a phase-1 end in test mode, the larger magnitude (C6) | at most 1 | 0.0015198 | mV | ff_hot vcm=0.2 | 2.9269e-06 | 0.0015198 | met on the schematic |
-| Newton iterations a simulated cycle, mod_dc (297 cycles) | at most 1500 | 3886.9 |  | tt | 3732.2 | 3886.9 | missed on the schematic |
-| Newton iterations a simulated cycle, testmode (297 cycles) | at most 1500 | 8401 |  | tt vcm=0.6 | 3749.9 | 8401 | missed on the schematic |
+| AP and AN against VTST at a phase-1 end in test mode, the larger magnitude (C6) | at most 1 | 0.0015198 | mV | ff_hot vcm=0.2 | 2.93e-06 | 0.0015198 | met on the schematic |
+| Newton iterations a simulated cycle, mod_dc (297 cycles) | at most 1500 | 3892.3 |  | tt | 3733.6 | 3892.3 | missed on the schematic |
+| Newton iterations a simulated cycle, testmode (297 cycles) | at most 1500 | 3891.3 |  | tt vcm=0.2 | 3752.4 | 3891.3 | missed on the schematic |
 
 ## Commands
 
@@ -133,43 +136,50 @@ on OPEN and fails on SIGNOFF FAIL or ERROR.
 
 ## Cost (review R13, C1)
 
-Measured in the sign-off run above (commit 43744d1, `.ci/run` in a fresh clone, 8 cores). A run's
-iterations and timepoints a cycle are ngspice's own counts (`rusage`, over every attempt the run
-made, divided by the cycles simulated, reset included; the figures `iter_per_cycle` and
-`points_per_cycle` of `benches/costs.py`); its minutes are ngspice's "Total elapsed time" in its
-log, one thread, with up to eight runs side by side; the whole CI's from `/usr/bin/time -v bash .ci/run`.
+Measured in the sign-off run above (commit caaf7e6, `.ci/run` in a fresh clone, 8 cores). A run's
+iterations and timepoints a cycle are ngspice's own counts (`rusage`, over every segment or
+attempt the run made, divided by the cycles simulated, reset included; the figures
+`iter_per_cycle` and `points_per_cycle`); its minutes are the sum of ngspice's "Total elapsed time"
+over its segments or its one log, one thread, with up to ten runs side by side (and a `make
+modulator` run from another clone for the first 52 minutes), so the seconds a cycle are higher
+than the 6-7 of a less loaded machine (sign-off run of 43744d1); the whole CI's from
+`/usr/bin/time -v bash .ci/run`.
 
-| run | attempts | Newton iterations a cycle | accepted timepoints a cycle | seconds a cycle | minutes |
+| run | segments or attempts | Newton iterations a cycle | accepted timepoints a cycle | seconds a cycle | minutes |
 |---|---|---|---|---|---|
-| mod_dc at ff_hot (297 cycles) | 1 | 3,732 | 762 | 6.6 | 32.7 |
-| mod_dc at ff_hot_vdd_1.08 (297 cycles) | 1 | 3,589 | 719 | 6.1 | 30.3 |
-| mod_dc at ss_cold (297 cycles) | 1 | 3,792 | 760 | 6.8 | 33.6 |
-| mod_dc at tt (297 cycles) | 1 | 3,887 | 777 | 7.0 | 34.5 |
-| testmode at ff_hot_vcm_0.2 (297 cycles) | 1 | 3,780 | 771 | 6.8 | 33.4 |
-| testmode at ff_hot_vcm_0.6 (297 cycles) | 1 | 3,750 | 761 | 6.4 | 31.8 |
-| testmode at ss_cold_vcm_0.2 (297 cycles) | 1 | 3,832 | 768 | 6.9 | 34.3 |
-| testmode at ss_cold_vcm_0.6 (297 cycles) | 2 | 5,135 | 960 | 8.2 | 40.7 |
-| testmode at tt_vcm_0.2 (297 cycles) | 1 | 3,896 | 787 | 7.0 | 34.5 |
-| testmode at tt_vcm_0.6 (297 cycles) | 2 | 8,401 | 1,300 | 10.7 | 53.1 |
-| cm_release at ff_hot (17 cycles) | 1 | 3,522 | 721 | 7.1 | 2.0 |
-| cm_release at ss_cold (17 cycles) | 1 | 3,613 | 725 | 6.8 | 1.9 |
-| cm_release at tt (17 cycles) | 1 | 3,639 | 735 | 6.4 | 1.8 |
-| dac_order at ff_hot (25 cycles) | 1 | 3,547 | 722 | 6.2 | 2.6 |
-| dac_order at ss_cold (25 cycles) | 1 | 3,651 | 730 | 6.5 | 2.7 |
-| dac_order at tt (25 cycles) | 1 | 3,676 | 740 | 6.4 | 2.7 |
-| cm_release, 10 mismatch samples at tt | 1,1,1,1,1,1,1,1,1,1 | 3,596-3,631 | | | 21.4 in all |
-| whole CI (`bash .ci/run`) | | | | | 68.6 elapsed; 411 CPU-minutes (24,619 s user + 59 s system) |
+| mod_dc at ff_hot | 1 segment | 3,734 | 763 | 9.9 | 49.0 |
+| mod_dc at ff_hot_vdd_1.08 | 1 segment | 3,593 | 720 | 6.9 | 33.9 |
+| mod_dc at ss_cold | 1 segment | 3,804 | 755 | 9.9 | 49.1 |
+| mod_dc at tt | 1 segment | 3,892 | 778 | 10.2 | 50.6 |
+| testmode at ff_hot_vcm_0.2 | 1 segment | 3,781 | 772 | 10.0 | 49.6 |
+| testmode at ff_hot_vcm_0.6 | 1 segment | 3,752 | 762 | 7.1 | 35.3 |
+| testmode at ss_cold_vcm_0.2 | 1 segment | 3,858 | 764 | 10.3 | 51.1 |
+| testmode at ss_cold_vcm_0.6 | 2 segments | 3,890 | 765 | 10.1 | 49.8 |
+| testmode at tt_vcm_0.2 | 1 segment | 3,891 | 785 | 10.2 | 50.5 |
+| testmode at tt_vcm_0.6 | 1 segment | 3,846 | 775 | 10.2 | 50.5 |
+| cm_release at ff_hot | 1 attempt | 3,522 | 721 | 8.0 | 2.3 |
+| cm_release at ss_cold | 1 attempt | 3,613 | 725 | 8.5 | 2.4 |
+| cm_release at tt | 1 attempt | 3,639 | 735 | 7.9 | 2.2 |
+| dac_order at ff_hot | 1 attempt | 3,547 | 722 | 7.7 | 3.2 |
+| dac_order at ss_cold | 1 attempt | 3,651 | 730 | 8.2 | 3.4 |
+| dac_order at tt | 1 attempt | 3,676 | 740 | 7.6 | 3.2 |
+| cm_release, 10 mismatch samples at tt | 1 attempt each | 3,596-3,631 | | | 21.8 in all |
+| whole CI (`bash .ci/run`) | | | | | 89.7 elapsed; 493 CPU-minutes (29,519 s user + 82 s system) |
 
 Both are over their bounds: review C1's 1,500 iterations a cycle (rows `mod_dc_iter`,
 `testmode_iter`) and review R13's 200 CPU-minutes (`ci-cost`); all three stand on
-`signoff/pending`. The ten whole-modulator runs are about nine tenths of the CPU time. Looser
-settings cost 1,400-3,000 iterations a cycle but stopped in most long runs, and a stopped first
-attempt costs more than signoff's settings from the start (docs/notes/transient-cost.md, with the
-bisection, what was ruled out, and the accuracy check of the settings against a reltol 1e-4
-reference). On a 2-core machine this CI would take over 120 minutes.
+`signoff/pending`. The long runs now go on from a checkpoint where they stop instead of starting
+again from t = 0, which took away the whole second runs (53 minutes for testmode at tt, 0.6 V in
+the run of 43744d1), and a run now fails only where it stops at every level of its ladder from one
+checkpoint; but every cheaper setting
+tried in segments moved some bitstream mean by more than 2/256 (docs/notes/transient-cost.md, with
+the bisection, what was ruled out and the runs), so the decks keep signoff's settings. On a 2-core
+machine this CI would take over 120 minutes.
 
-The user commands were not run from a fresh clone in this session; `make modulator` at the three
-corners ran from the working tree for the accuracy check (scripts/rundeck.py, figures in the note).
+`make modulator` (tt) from a fresh clone of caaf7e6, beside that CI run: mean +0.2500 (schematic
+cells), 232.3 uW, 3,855 iterations a cycle, one segment, 3,103 s. `make testmode` was started from
+the same clone and stopped by hand to leave the cores to CI; its last fresh-clone run is the one
+of 133ac29.
 
 ## Documents
 
