@@ -20,6 +20,21 @@ COUNTS = {
 }
 
 
+def last_counts(text):
+    """ngspice's counts in the last rusage report of a log: {iterations, accepted, rejected}.
+
+    They are cumulative over the analyses of one ngspice session, so the last report counts every
+    attempt a deck made (benches/runmod.inc runs another when one stops). Raises ValueError when
+    one is missing."""
+    result = {}
+    for name, pattern in COUNTS.items():
+        found = [int(v) for v in re.findall(pattern, text, flags=re.M)]
+        if not found:
+            raise ValueError(f"no '{name}' count of ngspice's rusage report in the log")
+        result[name] = found[-1]
+    return result
+
+
 def per_cycle(text):
     """Iterations, accepted and rejected timepoints a cycle from a run's log text.
 
@@ -28,15 +43,7 @@ def per_cycle(text):
     if len(cycles) != 1 or float(cycles[0]) <= 0:
         raise ValueError(f"the log must hold one line 'cycles = N' (found {len(cycles)})")
     cycles = float(cycles[0])
-    result = {}
-    for name, pattern in COUNTS.items():
-        found = [int(v) for v in re.findall(pattern, text, flags=re.M)]
-        if not found:
-            raise ValueError(f"no '{name}' count of ngspice's rusage report in the log")
-        # ngspice's counts are cumulative over the analyses of one session: the last report counts
-        # every attempt the deck made (benches/runmod.inc runs another when one stops).
-        result[name] = found[-1] / cycles
-    return result
+    return {name: count / cycles for name, count in last_counts(text).items()}
 
 
 def main():

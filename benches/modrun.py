@@ -28,9 +28,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ("mod_dc", "testmode", "cm_release", "dac_order")
-# ngspice lines that void a run whatever the attempts (a stop is judged apart, below).
-FATAL = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Unable to open|no such vector|singular matrix", re.I)
-STOP = "Timestep too small"
 
 
 def fail(message):
@@ -80,16 +77,19 @@ def main():
     text = log.read_text(errors="replace")
     if code:
         fail(f"ngspice exited with {code} (see {log})")
-    fatal = [line.strip() for line in text.splitlines() if FATAL.search(line)]
+    # ngspice lines that void a run whatever the attempts, as in benches/modseg.py (a stop is
+    # judged apart, below)
+    modseg = load("modseg")
+    fatal = [line.strip() for line in text.splitlines() if modseg.FATAL.search(line)]
     if fatal:
         fail(f"ngspice reported '{fatal[0]}' (see {log})")
     figures = re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text)
     values = dict(figures)
     if "attempts" not in values or "cycles" not in values:
         fail(f"the deck printed no 'attempts' or 'cycles' (see {log})")
-    stops = sum(STOP in line for line in text.splitlines())
+    stops = sum(modseg.STOP in line for line in text.splitlines())
     if stops >= float(values["attempts"]):
-        fail(f"every attempt stopped ({stops} '{STOP}' in {values['attempts']} attempts; see {log})")
+        fail(f"every attempt stopped ({stops} '{modseg.STOP}' in {values['attempts']} attempts; see {log})")
     for name, value in figures:
         print(f"{name} = {value}")
     try:

@@ -29,6 +29,7 @@ length (as meas ... avg). The cost is ngspice's own counts (rusage) summed over 
 stopped ones included, divided by the run's 297 cycles.
 """
 import bisect
+import importlib.util
 import re
 import subprocess
 from pathlib import Path
@@ -46,7 +47,15 @@ STOP = "Timestep too small"
 # ngspice lines that void a run (a stop is handled by the next segment, so it is not among them)
 FATAL = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Unable to open|no such vector|singular matrix", re.I)
 NONE_RAN = re.compile(r"incomplete or empty netlist|no simulations run")
-COUNTS = {"iterations": "Transient iterations", "accepted": "Accepted timepoints", "rejected": "Rejected timepoints"}
+
+def _load_costs():
+    spec = importlib.util.spec_from_file_location("costs", ROOT / "benches/costs.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+costs = _load_costs()       # benches/costs.py reads ngspice's rusage counts
 
 
 class RunFailed(Exception):
@@ -83,18 +92,16 @@ def read_data(path):
 
 
 def last_counts(text, where):
-    """ngspice's rusage counts (the last report of one segment's log)."""
-    result = {}
-    for key, label in COUNTS.items():
-        found = re.findall(rf"(?m)^{label}\s*=\s*(\d+)\s*$", text)
-        if not found:
-            raise RunFailed(f"no '{label}' in ngspice's rusage report ({where})")
-        result[key] = int(found[-1])
-    return result
+    """ngspice's rusage counts (the last report of one segment's log), by benches/costs.py."""
+    try:
+        return costs.last_counts(text)
+    except ValueError as error:
+        raise RunFailed(f"{error} ({where})") from None
 
 
 def run_segment(folder, lines, env):
-    """One ngspice run of a segment; returns its log. A stop is not an error here.
+    """One ngspice run of a segment; returns its log (stdout) and whether it stopped, which is not
+    an error here.
 
     ngspice in batch mode exits 1 with 'no simulations run' when its only transient stopped before
     the first checkpoint's pause; that is taken as the stop it is. Any other error fails the run."""
@@ -140,7 +147,7 @@ def run(deck, folder, head, params, env, reference=False, note=print):
     ladder = REFERENCE if reference else LADDER
     start, checkpoint, level = 0.0, None, 0
     pieces, notes = [], []
-    total = dict.fromkeys(COUNTS, 0)
+    total = dict.fromkeys(costs.COUNTS, 0)
     while True:
         if len(pieces) >= MAX_SEGMENTS:
             raise RunFailed(f"{MAX_SEGMENTS} segments did not reach the end (see {folder})")

@@ -9,9 +9,8 @@
 * wrnodev, so that a later segment can start from it when this one stops on 'Timestep too small'
 * (docs/notes/transient-cost.md). The checkpoints go to cka.ic and ckb.ic in turn, so that the one
 * before the last is still there (benches/modseg.py picks the file by the time wrnodev records in
-* it): a transient that stops on the step
-* right after the first point past a checkpoint time returns like a pause, and benches/modseg.py
-* does not start from such a checkpoint. A segment that reaches tstop writes one there too. It
+* it): a transient that stops on the step right after the first point past a checkpoint time
+* returns like a pause, and benches/modseg.py does not start from such a checkpoint. A segment that reaches tstop writes one there too. It
 * prints each checkpoint's absolute time as ck_abs, the end it reached as seg_end_abs, writes its
 * saved vectors to seg.txt and prints ngspice's own cost counts. ('stop when time > $&tc' reads tc
 * to six digits, so a pause can come up to half a nanosecond before tc: hence tc - 1n below.)

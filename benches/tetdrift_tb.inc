@@ -20,7 +20,7 @@
 * from its last checkpoint where one stops; the short ones (cm_release, dac_order) run again from
 * the start (benches/runmod.inc). Cheaper settings tried in segments (reltol 1e-3 or 3e-4, trtol
 * 15 or 40, limits of 50 or 100 ns; reltol 1e-3 with trtol 7 and 20 ns) moved the bitstream
-* means by 3/256 to 22/256 in some runs (the note's table).
+* means by up to 14/256 (the note's table).
 .option reltol=1e-4 trtol=7
 .param tmax=20n
 * A segment of a long run starts at absolute time tck0 (0 for a whole run; benches/modseg.py sets
