@@ -34,13 +34,20 @@ test: layout
 	signoff run signoff/caps1.toml
 	@echo "== signoff run signoff/cmfb1.toml =="
 	signoff run signoff/cmfb1.toml
+	@echo "== signoff run signoff/ota1.toml =="
+	signoff run signoff/ota1.toml
 	@echo "== signoff run signoff/tetdrift.toml =="
 	signoff run signoff/tetdrift.toml
 
 # Layout of the first integrator's drawn cells (layout/integ1.py, the kit's PCells): GDS under
-# build/layout/, never committed; signoff/caps1.toml and signoff/cmfb1.toml check them.
+# build/layout/, never committed; signoff/caps1.toml, signoff/cmfb1.toml and signoff/ota1.toml
+# check them.
+# ota1's netlist for simulation: Magic's extraction (signoff extract) with each device's fingers
+# merged into one multi-finger device (scripts/merge_fingers.py; 300 fingers become 28 devices).
 layout:
 	@mkdir -p build/layout
-	@for c in caps1 cmfb1; do \
+	@for c in caps1 cmfb1 ota1; do \
 	  KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/integ1.py \
 	    -rd cell=$$c -rd out=build/layout/$$c.gds || exit 1; done
+	signoff extract signoff/ota1.toml ota1
+	$(PYTHON) scripts/merge_fingers.py build/extracted/ota1.spice ip/ota1.spice build/extracted/ota1.merged.spice

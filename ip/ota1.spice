@@ -35,14 +35,18 @@ XMB IB IB VDD VDD sg13_lv_pmos w=90u l=10u ng=9 m=1
 * Tail: 41 uA at tt, L = 5 um. Vsd 0.41-0.73 V over corners with the inputs at VCMI (>= 0.2).
 XMT TAIL IB VDD VDD sg13_lv_pmos w=184u l=5u ng=19 m=1
 * --- input pair: 20.5 uA each at tt, W/L = 200, near weak inversion (gm 0.48 mS at tt); 1,100
-* um2 each for 1/f and offset. Fingers 10 um. The INP device feeds the OUTN side.
-XM1 FN INP TAIL VDD sg13_lv_pmos w=470u l=2.35u ng=47 m=1
-XM2 FP INN TAIL VDD sg13_lv_pmos w=470u l=2.35u ng=47 m=1
+* um2 each for 1/f and offset. Drawn as two cross-coupled units of 24 fingers, 9.8 um each
+* (layout/integ1.py), so 48 fingers and 470.4 um. The INP device feeds the OUTN side.
+XM1 FN INP TAIL VDD sg13_lv_pmos w=470.4u l=2.35u ng=48 m=1
+XM2 FP INN TAIL VDD sg13_lv_pmos w=470.4u l=2.35u ng=48 m=1
 * --- nMOS folding sinks, gates on CMC: 20.5 + 31.4 = 52 uA each at tt (1.26 tail, review C4).
 * 150u/10u, 1,500 um2, strong inversion (gm/Id about 12 at tt): 1/f and folded white noise
-* against the pair's gm; Vds about 0.3 V, set by the boosters.
-XM3 FN CMC VSS VSS sg13_lv_nmos w=150u l=10u ng=15 m=1
-XM4 FP CMC VSS VSS sg13_lv_nmos w=150u l=10u ng=15 m=1
+* against the pair's gm; Vds about 0.3 V, set by the boosters. Fingers 9.38 um, the VBCM
+* replica's (XMR6): drawn with 7.5 um fingers the CMC that centres the output sat 7 mV further
+* from VBCM (scratch .op of the extracted cell, tt), which cm_release read as 46 mV at release
+* (docs/notes/ota1-layout.md); 16 fingers, two interdigitated units of 8.
+XM3 FN CMC VSS VSS sg13_lv_nmos w=150.08u l=10u ng=16 m=1
+XM4 FP CMC VSS VSS sg13_lv_nmos w=150.08u l=10u ng=16 m=1
 * --- nMOS cascodes, regulated: the kit's sg13_lv nMOS has an intrinsic gain of only 20-45 at
 * Vds = 0.2-0.3 V (docs/notes/ota1-cascode-gain.md). Each cascode gate is driven by a
 * one-transistor booster (MA, sensing its folding node) loaded by a pMOS source from IB; the
@@ -59,9 +63,10 @@ XMA4 GCP IB VDD VDD sg13_lv_pmos w=22.5u l=10u ng=3 m=1
 XM7 OUTN VPC DLN VDD sg13_lv_pmos w=100u l=1u ng=10 m=1
 XM8 OUTP VPC DLP VDD sg13_lv_pmos w=100u l=1u ng=10 m=1
 * --- pMOS loads: 31.4 uA each (283/90 of IB, 0.76 tail), 2,830 um2 each; strong inversion
-* (gm/Id about 11) for 1/f and folded white noise.
-XM9 DLN IB VDD VDD sg13_lv_pmos w=283u l=10u ng=29 m=1
-XM10 DLP IB VDD VDD sg13_lv_pmos w=283u l=10u ng=29 m=1
+* (gm/Id about 11) for 1/f and folded white noise. Drawn as two interdigitated units of 15
+* fingers, 9.43 um each: 282.9 um.
+XM9 DLN IB VDD VDD sg13_lv_pmos w=282.9u l=10u ng=30 m=1
+XM10 DLP IB VDD VDD sg13_lv_pmos w=282.9u l=10u ng=30 m=1
 * --- VBCM replica, one eighth of a half circuit: an eighth of the tail's half (11.5u/5u) and an
 * eighth of a load (35.4u/10u), each under a pMOS cascode at VPC so their Vsd is the loads', feed
 * an eighth of a sink (18.75u/10u, gate VBCM) under its own regulated cascode (MR7 with booster

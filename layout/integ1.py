@@ -1,9 +1,10 @@
-# layout/integ1.py: draws the first integrator's leaf cells, caps1 and cmfb1, with the kit's
-# PCells (klayout.db), straight wires at hand-written coordinates (um). No router, no generator.
-# Run (one cell a run; `make layout` runs both):
+# layout/integ1.py: draws the first integrator's leaf cells, caps1, cmfb1 and ota1, with the kit's
+# PCells (klayout.db), straight wires at coordinates written here (um) or, in ota1, computed from
+# its row plan written here (devices side by side, one track a net). No router, no generator.
+# Run (one cell a run; `make layout` runs all three):
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/integ1.py \
 #       -rd cell=caps1 -rd out=build/layout/caps1.gds
-# `-rd cell=png -rd out=docs/layout-integ1.png` draws both and writes the datasheet's picture
+# `-rd cell=png -rd out=docs/layout-integ1.png` draws all three and writes the datasheet's picture
 # (docs/layout-integ1.png is made so). Ports are labelled on metal in the top cell, named as in
 # ip/<cell>.spice; caps1's dummies are on a net labelled VSS, caps1's VSS port.
 import pya
@@ -269,15 +270,181 @@ def cmfb1():
     return top
 
 
-CELLS = {"caps1": caps1, "cmfb1": cmfb1}
+# ---------------------------------------------------------------------------------------------
+# ota1: the first integrator's folded-cascode OTA (ip/ota1.spice), 28 devices drawn as 36 kit
+# PCells in eight rows, pMOS rows 1-5 in one NWell, nMOS rows 6-8 below it. Matching:
+#   - input pair (rows 4, 5): each side is two units of 24 fingers (9.8 um x 2.35 um),
+#     cross-coupled (A B over B A, A = XM1 on INP, B = XM2 on
+#     INN), a dummy of 2 fingers at each row end (gate, drain and source on VDD);
+#   - loads (rows 1, 2: two units of 15 fingers, 9.43 um x 10 um) and sinks (rows 7, 8: two units
+#     of 8 fingers, 9.38 um x 10 um, the VBCM replica's finger) interdigitated the same way;
+#   - the cascodes, boosters and the two halves of every other pair mirror each other about a
+#     central spine.
+# Wiring, hand-placed straight lines: each device's gates join on a poly bar over its fingers
+# (contacted Metal1), each source/drain strip goes down on a Metal2 stub; stubs end on Metal3
+# tracks in the channel under the row (one track a net: sources and drains of the row above,
+# then gates of the row below), and every net's tracks meet its Metal4 vertical in the spine at
+# x = 0, where the ports are labelled. A tap strip (ntap1 in the NWell, ptap1 outside) runs under
+# every row, within the kit's 20 um latch-up distance (LU.a, LU.b) of every device, and joins
+# VDD or VSS in the spine through a via stack.
+OTA_ROWS = [
+    # (row, [left half, outward from the spine], [right half]); a device: (name, type, w_finger, l,
+    # ng, drain, gate, source); sources take the even strips (the outer ones), drains the odd.
+    ("r1", [("LA1", "p", 9.43, 10, 15, "DLN", "IB", "VDD"), ("XMB", "p", 10, 10, 9, "IB", "IB", "VDD"),
+            ("XMQ1", "p", 7.5, 10, 3, "VBN", "IB", "VDD")],
+           [("LB1", "p", 9.43, 10, 15, "DLP", "IB", "VDD"), ("XMR2", "p", 8.85, 10, 4, "RL", "IB", "VDD"),
+            ("XMR9", "p", 7.5, 10, 3, "GR", "IB", "VDD")]),
+    ("r2", [("LB2", "p", 9.43, 10, 15, "DLP", "IB", "VDD"), ("XMA3", "p", 7.5, 10, 3, "GCN", "IB", "VDD")],
+           [("LA2", "p", 9.43, 10, 15, "DLN", "IB", "VDD"), ("XMA4", "p", 7.5, 10, 3, "GCP", "IB", "VDD"),
+            ("XMR1", "p", 5.75, 5, 2, "RT", "IB", "VDD"), ("XMP1", "p", 10, 10, 1, "VPC", "VPC", "VDD")]),
+    ("r3", [("XM7", "p", 10, 1, 10, "OUTN", "VPC", "DLN"), ("XMR3", "p", 6.25, 1, 2, "VBCM", "VPC", "RT"),
+            ("XMT", "p", 9.68, 5, 19, "TAIL", "IB", "VDD")],
+           [("XM8", "p", 10, 1, 10, "OUTP", "VPC", "DLP"), ("XMR4", "p", 6.25, 1, 2, "VBCM", "VPC", "RL")]),
+    ("r4", [("A1", "p", 9.8, 2.35, 24, "FN", "INP", "TAIL"), ("DA1", "p", 9.8, 2.35, 2, "VDD", "VDD", "VDD")],
+           [("B1", "p", 9.8, 2.35, 24, "FP", "INN", "TAIL"), ("DB1", "p", 9.8, 2.35, 2, "VDD", "VDD", "VDD")]),
+    ("r5", [("B2", "p", 9.8, 2.35, 24, "FP", "INN", "TAIL"), ("DB2", "p", 9.8, 2.35, 2, "VDD", "VDD", "VDD")],
+           [("A2", "p", 9.8, 2.35, 24, "FN", "INP", "TAIL"), ("DA2", "p", 9.8, 2.35, 2, "VDD", "VDD", "VDD")]),
+    ("r6", [("XM5", "n", 10, 1, 8, "OUTN", "GCN", "FN"), ("XMA1", "n", 5, 5, 1, "GCN", "FN", "VSS"),
+            ("XMR7", "n", 10, 1, 1, "VBCM", "GR", "RF"), ("XMR8", "n", 5, 5, 1, "GR", "RF", "VSS")],
+           [("XM6", "n", 10, 1, 8, "OUTP", "GCP", "FP"), ("XMA2", "n", 5, 5, 1, "GCP", "FP", "VSS"),
+            ("XMQ2", "n", 10, 10, 1, "VBN", "VBN", "VSS")]),
+    ("r7", [("SA1", "n", 9.38, 10, 8, "FN", "CMC", "VSS"), ("XMR6", "n", 9.38, 10, 2, "RF", "VBCM", "VSS")],
+           [("SB1", "n", 9.38, 10, 8, "FP", "CMC", "VSS"), ("XMN1", "n", 10, 10, 2, "VPC", "VBN", "VSS")]),
+    ("r8", [("SB2", "n", 9.38, 10, 8, "FP", "CMC", "VSS")],
+           [("SA2", "n", 9.38, 10, 8, "FN", "CMC", "VSS")]),
+]
+# Spine: Metal4 verticals, 0.9 um apart; each side's nets outward from x = 0, the two halves' nets
+# mirrored (FN at -0.45 um, FP at +0.45 um, ...).
+SPINE_L = ["FN", "OUTN", "DLN", "GCN", "INP", "TAIL", "IB", "VPC", "VDD", "RT", "RL"]
+SPINE_R = ["FP", "OUTP", "DLP", "GCP", "INN", "CMC", "VBCM", "VSS", "RF", "GR", "VBN"]
+OTA_PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "CMC", "IB", "VBCM"]
+TRK = 0.9                      # Metal3 track and Metal4 spine pitch; wires 0.4 um wide
+GAP = 2.0                      # between devices' active areas in a row
+
+
+def ota1():
+    top = LY.create_cell("ota1")
+    sx = {n: -(0.45 + i * TRK) for i, n in enumerate(SPINE_L)}
+    sx.update({n: 0.45 + i * TRK for i, n in enumerate(SPINE_R)})
+    x_spine = 0.45 + len(SPINE_L) * TRK + GAP               # first device's active edge, each side
+    # place the rows, top down; remember every stub's (x, net) for the channels
+    pcells = {}
+    rows = []
+    y = 0.0
+    xmin, xmax = 0.0, 0.0
+    for rname, left, right in OTA_ROWS:
+        devs = []
+        for side, items in ((-1, left), (1, right)):
+            x = x_spine
+            for (dn, typ, wf, l, ng, d, g, s) in items:
+                width = round(ng * (l + 0.38) + 0.3, 3)    # the PCell's active: finger pitch l + 0.38
+                x0 = x if side == 1 else -x - width
+                devs.append((dn, typ, wf, l, ng, d, g, s, x0, width))
+                x += width + GAP
+        hmax = max(dv[2] for dv in devs)
+        rows.append((rname, devs, hmax))
+    # vertical plan: each row's active bottom at yb; under it a tap strip, its source/drain tracks,
+    # then the next row's gate tracks
+    plan = []
+    ychan_top = 0.0
+    gate_tracks0 = sorted({dv[6] for dv in rows[0][1]})
+    y = -(1.0 + len(gate_tracks0) * TRK + 1.0)            # top channel: row 1's gate tracks
+    gate_y = {n: -(1.0 + i * TRK) for i, n in enumerate(gate_tracks0)}
+    tracks = []                                           # (net, y, [x of stubs])
+    tap_rows = []
+    for k, (rname, devs, hmax) in enumerate(rows):
+        yb = y - 0.6 - hmax                               # active bottom; gate bar up to +0.54
+        gstubs = {}
+        sstubs = {}
+        for (dn, typ, wf, l, ng, d, g, s, x0, width) in devs:
+            c = pcells.get((typ, wf, l, ng))
+            if c is None:
+                c = pcell("pmos" if typ == "p" else "nmos", w="%gu" % round(wf * ng, 3), l="%gu" % l,
+                          ng="%d" % ng)
+                pcells[(typ, wf, l, ng)] = c
+            place(top, c, x0, yb)
+            # gates: poly bar over the fingers' top ends, contacts on each finger, Metal1 over them
+            yt = yb + wf
+            gx0, gx1 = x0 + 0.34, x0 + 0.34 + (ng - 1) * (l + 0.38) + l
+            box(top, "GatPoly", gx0, yt + 0.1, gx1, yt + 0.54)
+            for f in range(ng):
+                xc = x0 + 0.34 + f * (l + 0.38) + l / 2
+                box(top, "Cont", xc - 0.08, yt + 0.28, xc + 0.08, yt + 0.44)
+            xg = round((gx0 + gx1) / 2 / 0.005) * 0.005
+            xa = x0 + 0.34 + l / 2 - 0.13 if ng > 1 else xg - 0.2
+            xb = x0 + 0.34 + (ng - 1) * (l + 0.38) + l / 2 + 0.13 if ng > 1 else xg + 0.2
+            box(top, "Metal1", min(xa, xg - 0.2), yt + 0.23, max(xb, xg + 0.2), yt + 0.49)
+            box(top, "Via1", xg - 0.095, yt + 0.265, xg + 0.095, yt + 0.455)
+            gstubs.setdefault(g, []).append((xg, yt + 0.2))
+            # sources and drains: a Via1 pad at the bottom of each strip, a Metal2 stub down
+            for j in range(ng + 1):
+                xs = x0 + 0.15 + j * (l + 0.38)
+                net = s if j % 2 == 0 else d
+                box(top, "Metal1", xs - 0.145, yb + 0.1, xs + 0.145, yb + 0.5)
+                box(top, "Via1", xs - 0.095, yb + 0.205, xs + 0.095, yb + 0.395)
+                sstubs.setdefault(net, []).append((xs, yb + 0.5))
+            xmin, xmax = min(xmin, x0), max(xmax, x0 + width)
+        # gate stubs up to this row's gate tracks (in the channel above)
+        for net, pts in gstubs.items():
+            for (xg, yfrom) in pts:
+                box(top, "Metal2", xg - 0.15, yfrom, xg + 0.15, gate_y[net] + 0.2)
+                box(top, "Via2", xg - 0.095, gate_y[net] - 0.095, xg + 0.095, gate_y[net] + 0.095)
+            tracks.append((net, gate_y[net], [p[0] for p in pts]))
+        # the channel under this row: tap strip, this row's source/drain tracks, next row's gates
+        ytap = yb - 1.2 - 1.0
+        tap_rows.append(("ntap1" if rows[k][1][0][1] == "p" else "ptap1", ytap))
+        sd = sorted(sstubs)
+        sd_y = {n: ytap - 0.8 - 0.2 - i * TRK for i, n in enumerate(sd)}
+        for net, pts in sstubs.items():
+            for (xs, yfrom) in pts:
+                box(top, "Metal2", xs - 0.15, sd_y[net] - 0.2, xs + 0.15, yfrom)
+                box(top, "Via2", xs - 0.095, sd_y[net] - 0.095, xs + 0.095, sd_y[net] + 0.095)
+            tracks.append((net, sd_y[net], [p[0] for p in pts]))
+        ylow = ytap - 0.8 - len(sd) * TRK
+        nxt = sorted({dv[6] for dv in rows[k + 1][1]}) if k + 1 < len(rows) else []
+        gate_y = {n: ylow - 0.2 - i * TRK for i, n in enumerate(nxt)}
+        y = ylow - len(nxt) * TRK - 1.0
+        plan.append((rname, yb))
+    # tap strips across the whole width; each joins its supply's spine vertical by a via stack
+    xl, xr = xmin - 1.0, xmax + 1.0
+    for kind, ytap in tap_rows:
+        t = pcell(kind, w="%gu" % round(xr - xl, 2), l="1u")
+        place(top, t, xl, ytap)
+        net = "VDD" if kind == "ntap1" else "VSS"
+        stack(top, sx[net], ytap + 0.5, "Metal1", "Metal4")
+        tracks.append((net, ytap + 0.5, []))
+    # NWell over rows 1-5 and their taps (row 5's tap is the last ntap1)
+    ytop = max(t[1] for t in tracks) + 1.5
+    ynw = [ytap for kind, ytap in tap_rows if kind == "ntap1"][-1] - 0.5
+    box(top, "NWell", xl - 0.5, ynw, xr + 0.5, ytop)
+    # Metal3 tracks to the spine, Via3 at the spine; Metal4 verticals over each net's span
+    span = {}
+    for net, yt, xs in tracks:
+        if xs:
+            x0, x1 = min(xs + [sx[net]]) - 0.3, max(xs + [sx[net]]) + 0.3
+            box(top, "Metal3", x0, yt - 0.2, x1, yt + 0.2)
+            box(top, "Via3", sx[net] - 0.095, yt - 0.095, sx[net] + 0.095, yt + 0.095)
+        span.setdefault(net, []).append(yt)
+    for net, ys in span.items():
+        y0, y1 = min(ys) - 0.3, max(ys) + 0.3
+        if net in OTA_PORTS:
+            y1 = max(y1, y0 + 2.0)
+        box(top, "Metal4", sx[net] - 0.2, y0, sx[net] + 0.2, y1)
+        if net in OTA_PORTS:
+            label(top, "Metal4", sx[net] - 0.2, y1 - 1.0, sx[net] + 0.2, y1, net)
+    return top
+
+
+CELLS = {"caps1": caps1, "cmfb1": cmfb1, "ota1": ota1}
 name = globals().get("cell", "caps1")
 out = globals().get("out", "build/layout/%s.gds" % name)
 if name == "png":
-    # the datasheet's picture: both cells side by side, the kit's layer colours, metals and MIM only
+    # the datasheet's picture: caps1 and cmfb1 side by side, ota1 under them, the kit's layer colours, metals and MIM only
     view = LY.create_cell("integ1_cells")
-    c1, c2 = caps1(), cmfb1()
+    c1, c2, c3 = caps1(), cmfb1(), ota1()
     place(view, c1, 0.0, 0.0)
     place(view, c2, c1.dbbox().right + 20.0 - c2.dbbox().left, c1.dbbox().bottom - c2.dbbox().bottom)
+    place(view, c3, -c3.dbbox().left, c1.dbbox().bottom - 20.0 - c3.dbbox().top)
     gds = out.rsplit(".", 1)[0] + ".gds"
     LY.write(gds)
     lv = pya.LayoutView()
@@ -296,7 +463,7 @@ if name == "png":
     lv.select_cell(lv.cellview(0).layout().cell("integ1_cells").cell_index(), 0)
     lv.max_hier()
     lv.zoom_fit()
-    lv.save_image(out, 900, 520)
+    lv.save_image(out, 900, 760)
     print("wrote %s" % out)
     raise SystemExit(0)
 if name not in CELLS:

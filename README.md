@@ -107,8 +107,8 @@ reads 0 in all six runs.
 | `make testmode VCM=0.2,0.4,0.6 TEMP=125` | runs the `testmode` deck (TM = 1, VTST = each VCM, INP/INN held at +-0.0625 V) at each level side by side and prints each bitstream mean. CORNER and VDD are optional as above. |
 | `make stress-table` | coming later (third issue): builds the degradation-rate table over the supply and temperature grid. Today it says so and exits 2. |
 | `make drift LOG=field.csv` | coming later (third issue): applies the table to a field log. Today it says so and exits 2. |
-| `make layout` | draws the first integrator's drawn cells, caps1 and cmfb1 (`layout/integ1.py`, KLayout with the kit's PCells), into `build/layout/` (never committed). |
-| `make test` | the test command: builds the layout, prints `signoff/pending`, runs `signoff run` on `signoff/caps1.toml` and `signoff/cmfb1.toml` (drc, lvs, pex on each drawn block) and on `signoff/tetdrift.toml` (the specification, on their extraction), and fails on SIGNOFF FAIL. |
+| `make layout` | draws the first integrator's drawn cells, caps1, cmfb1 and ota1 (`layout/integ1.py`, KLayout with the kit's PCells), into `build/layout/` (never committed), then extracts ota1 (`signoff extract signoff/ota1.toml ota1`) and merges each device's fingers into one multi-finger device for simulation (`scripts/merge_fingers.py`, `build/extracted/ota1.merged.spice`). |
+| `make test` | the test command: builds the layout, prints `signoff/pending`, runs `signoff run` on `signoff/caps1.toml`, `signoff/cmfb1.toml` and `signoff/ota1.toml` (drc, lvs, pex on each drawn block) and on `signoff/tetdrift.toml` (the specification, on their extraction), and fails on SIGNOFF FAIL. |
 
 `make modulator` and `make testmode` run ngspice directly on the same decks as signoff, with a
 few header lines for the condition (`scripts/rundeck.py`), so they also work at corners that
@@ -185,6 +185,6 @@ of 133ac29.
 
 - `docs/review.md`: each finding of the design review (R1-R13), each case of issue 4 and each
   finding of the first circuit's review (C1-C7), with the test, run or row that shows it.
-- `docs/layout-integ1.png`: caps1 (left) and cmfb1 as `layout/integ1.py` draws them.
+- `docs/layout-integ1.png`: caps1 (top left), cmfb1 (top right) and ota1 (below) as `layout/integ1.py` draws them.
 - `docs/notes/`: one short note for each design failure met, with its cause and fix.
 - `signoff/pending`: what is not met or not built yet.

@@ -20,7 +20,7 @@ locked `signoff/tetdrift.limits.toml`; its figure comes from the bench of the sa
 | R8 | Drift tool signed a drift one reading cannot reveal | not built yet (pending `drift-tool`) | issue 3 |
 | R9 | Rate table undefined outside its grid | not built yet (pending `aging-element`, `stress-table`) | issue 3 |
 | R10 | 50 mV anchor named no corner | not built yet (pending `aging-element`) | issue 3 |
-| R11 | OTA1 1/f budget needs ~1,000 um2 per device | areas and split in `ip/ota1.spice`; `benches/flicker.sp` (single-device .noise check of the kit's flicker constant), rows `flicker_pair`, `flicker_sink`, `flicker_load`; noise bench's `vn_ota_uv` | issue 2 |
+| R11 | OTA1 1/f budget needs ~1,000 um2 per device | areas and split in `ip/ota1.spice`; `benches/flicker.sp` (single-device .noise check of the kit's flicker constant), rows `flicker_pair`, `flicker_sink`, `flicker_load`; noise bench's `vn_ota_uv`; the pair, sinks and loads drawn as matched arrays (`layout/integ1.py`: pair cross-coupled with dummies, sinks and loads interdigitated), `signoff/ota1.toml` (drc, lvs, pex), every row on the extracted ota1 | issue 2; drawn in issue 6 |
 | R12 | OTA1 swing margin at 1.08 V | Ci1 = 16 pF in `ip/caps1.spice`; `ota1_dc.gain_swing_db` (gain at +-0.2 V per side), row `ota1_gain_swing` | issue 2 (model part: issue 3) |
 | R13 | No simulation-time budget | cost table in README.md (measured runs); the four planted faults sit on short benches (`bias_start`, `clk`, `cm_release`, `cmp`); whole-modulator decks save only the nodes they read | issue 2 |
 
@@ -42,6 +42,6 @@ Figures that name no run are not given here; the sign-off run that the README na
 | C2 | Comparator strobed in reset, released mid-strobe; exact balance at a strobe | `ctrl` latches RSTN while P2 is high and gates P1 into STB; `cmp` is strobed by STB and reset by the latched RSTB, so Q = 0 until the first strobe after release. A tie-break hysteresis in `cmp` was tried and taken out (docs/notes/comparator-tie-break.md): the test-mode run at ss_cold, 0.6 V ran past the old stop with and without it | `benches/cmp.sp` (releases on CLK's fall; rows `cmp_decide` counting a strobe in reset and Q moving before the first strobe, `ctrl_gating`); `dac_order.release_errors`, row `release_order`; locked `testmode_mean` at ss_cold, 0.6 V |
 | C3 | Reset ties fight the OTA's own CM drive | output ties to VOCM sized for gm_sink Ron <= 0.2 at ss_cold (`ip/integ1.spice` 96 um, `ip/integ2.spice` 24 um) | rows `cm_release_ota1`, `cm_release_ota2` at every corner; `cm_release_ota1_mm`, `cm_release_ota2_mm` over 10 mismatch samples at tt |
 | C4 | OTA1's sinks carry less than its tail | `ip/ota1.spice` resized: loads at 0.76 of the tail, so each sink carries about 1.26 tail at every corner, with R11's 1/f split kept | `benches/ota1_settle.sp` (error at 400 ns, slew rate, sink/tail ratio); `benches/ota1_dc.sp`; rows listed in `signoff/tetdrift.toml` under OTA1 |
-| C5 | The noise self-check cannot fail | a transient check of the referral: `integ1` (a run-time copy with a known +-1 mV source at OTA1's INN gate) with ideal phases and the DAC held, against the referral computed as the noise bench does (`benches/referral.py`) | row `noise_referral` (ratio within 2 %) at every corner, 125 C; docs/notes/noise-referral-leakage.md |
+| C5 | The noise self-check cannot fail | a transient check of the referral: `integ1` (a run-time copy with a known +-1 mV source at OTA1's INN gate) with ideal phases and the DAC held, against the referral computed as the noise bench does (`benches/referral.py`) | row `noise_referral` (ratio within 2 %) at every corner, 125 C, on the extracted caps1, cmfb1 and ota1; docs/notes/noise-referral-leakage.md |
 | C6 | Test-mode row cannot show VTST reaches Cs | the testmode deck prints AP - VTST and AN - VTST at a phase-1 end | row `testmode_vtst` (1 mV) at every corner and both levels |
 | C7 | Benches on ideal currents; gain from .op pairs; DAC top plate below VSS; clock drivers oversized | `benches/bias_ib.sp` loads the bias cell with the OTAs' own diodes; `benches/flicker.sp` takes its currents from the bias cell and follows `ip/ota1.spice`; `benches/ota1_dc.sp` reads gain small-signal and prints the .op pair beside it; clkgen and ctrl drivers sized for their real loads, `benches/clk.sp` loads each output with its real gate load | rows `bias_ib1_range`, `flicker_*`, `ota1_gain`, `clk_edge`, `clk_adv`, `dac_top_min` |
