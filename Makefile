@@ -13,7 +13,8 @@ help:
 	@echo "make modulator CORNER=tt VDD=1.2 TEMP=27    whole transistor-level modulator, 0.25 FS DC input"
 	@echo "make testmode VCM=0.2,0.4,0.6 TEMP=125      test mode at each VTST level: bitstream mean"
 	@echo "make test                                   signoff run, pending list; fails on SIGNOFF FAIL"
-	@echo "make stress-table, make drift LOG=...       not built yet (third issue)"
+	@echo "make stress-table                           not built yet (third issue)"
+	@echo "make drift LOG=examples/field.csv           offset at each log entry and at ten years (tetdrift/)"
 
 modulator:
 	@$(PYTHON) scripts/rundeck.py modulator --corner '$(CORNER)' --vdd '$(VDD)' --temp '$(TEMP)' --res '$(RES)' --cap '$(CAP)'
@@ -21,8 +22,15 @@ modulator:
 testmode:
 	@$(PYTHON) scripts/rundeck.py testmode --corner '$(CORNER)' --vdd '$(VDD)' --temp '$(TEMP)' --res '$(RES)' --cap '$(CAP)' --vcm '$(VCM)'
 
-stress-table drift:
+stress-table:
 	@echo "error: 'make $@' is not built yet (it comes with the aging element, see signoff/pending)" >&2; exit 2
+
+# The drift tool (tetdrift/, Python): LOG is a field log (see examples/field.csv), TABLE the stress
+# table that make stress-table writes.
+TABLE ?= aging/stress_table.csv
+drift:
+	@test -n '$(LOG)' || { echo "error: give the field log: make drift LOG=examples/field.csv" >&2; exit 2; }
+	@$(PYTHON) -m tetdrift '$(LOG)' --table '$(TABLE)'
 
 # The test command: the project's sign-off. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means every
 # failure is on signoff/pending, which is printed here. The drawn blocks' own configurations run

@@ -43,10 +43,14 @@ class RefusedInputs(unittest.TestCase):
         self.refused(["modulator", "RES=nokit"], "is not one of: typ wcs bcs")
 
     def test_later_commands_say_so(self):
-        for target in ("stress-table", "drift"):
-            done = make(target)
-            self.assertNotEqual(done.returncode, 0)
-            self.assertIn("not built yet", done.stderr)
+        done = make("stress-table")
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("not built yet", done.stderr)
+
+    def test_drift_needs_a_log(self):
+        done = make("drift")
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("give the field log", done.stderr)
 
 
 if __name__ == "__main__":
