@@ -282,6 +282,11 @@ def measure_mod_dc(data):
     x1 = [p - n for p, n in zip(vector(data, "xdut.x1p"), vector(data, "xdut.x1n"))]
     cm2 = [(p + n) / 2 for p, n in zip(vector(data, "xdut.xi2.gp"), vector(data, "xdut.xi2.gn"))]
     series = dict(data, x1d=x1, cm2=cm2)
+    x2 = [p - n for p, n in zip(vector(data, "xdut.x2p"), vector(data, "xdut.x2n"))]
+    series["x2d"] = x2
+    # the state at release (9 T, the CLK fall that releases RSTN), where the model starts (review R6)
+    figures["x1_0"] = at(series, "x1d", 9 * T - 5e-9)
+    figures["x2_0"] = at(series, "x2d", 9 * T - 5e-9)
     figures["x1_32"] = at(series, "x1d", T0 - 5e-9)
     figures["x1_288"] = at(series, "x1d", T1 - 5e-9)
     figures["ota2_icm_err_mv"] = (at(series, "cm2", T1 - 5e-9) - 0.2) * 1e3

@@ -7,4 +7,5 @@
 .param vdd=1.2
 IB1 ib1 0 10u
 .include ota1_loop.inc
+.include ota1_meas.inc
 .end

@@ -20,6 +20,7 @@ Xb vdd 0 ib1 ib2 bias
 * IB2 conducts into a bench-side pMOS diode (OTA2 is not in this bench).
 XD2 ib2 ib2 vdd vdd sg13_lv_pmos w=45u l=10u ng=5
 .include ota1_loop.inc
+.include ota1_meas.inc
 * Device currents at zero output (review C4), by the schematic's names, which the extracted ota1
 * keeps (scripts/merge_fingers.py)
 .control
