@@ -7,11 +7,12 @@ CAP ?= typ
 VCM ?= 0.2,0.4,0.6
 PYTHON ?= python3
 
-.PHONY: modulator testmode stress-table drift test help layout
+.PHONY: modulator testmode stress-table drift test help layout decimator
 
 help:
 	@echo "make modulator CORNER=tt VDD=1.2 TEMP=27    whole transistor-level modulator, 0.25 FS DC input"
 	@echo "make testmode VCM=0.2,0.4,0.6 TEMP=125      test mode at each VTST level: bitstream mean"
+	@echo "make decimator                              sinc3 bench (rtl/tb_sinc3.sv, Icarus): failures, cases, full-scale words"
 	@echo "make test                                   signoff run, pending list; fails on SIGNOFF FAIL"
 	@echo "make stress-table, make drift LOG=...       not built yet (third issue)"
 
@@ -20,6 +21,9 @@ modulator:
 
 testmode:
 	@$(PYTHON) scripts/rundeck.py testmode --corner '$(CORNER)' --vdd '$(VDD)' --temp '$(TEMP)' --res '$(RES)' --cap '$(CAP)' --vcm '$(VCM)'
+
+decimator:
+	@$(PYTHON) benches/decimator.py
 
 stress-table drift:
 	@echo "error: 'make $@' is not built yet (it comes with the aging element, see signoff/pending)" >&2; exit 2

@@ -1,0 +1,4 @@
+# Global routing for the sinc3 flow (flow/config.mk, FASTROUTE_TCL): signal layers Metal2-Metal5,
+# each with 30 % of its capacity held back for the detailed router.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
