@@ -13,7 +13,8 @@ help:
 	@echo "make modulator CORNER=tt VDD=1.2 TEMP=27    whole transistor-level modulator, 0.25 FS DC input"
 	@echo "make testmode VCM=0.2,0.4,0.6 TEMP=125      test mode at each VTST level: bitstream mean"
 	@echo "make test                                   signoff run, pending list; fails on SIGNOFF FAIL"
-	@echo "make stress-table, make drift LOG=...       not built yet (third issue)"
+	@echo "make stress-table                           aging/stress_table.csv: K per input device and offset drift, tt, 1.08-1.32 V, 0-125 C"
+	@echo "make drift LOG=...                          not built yet (third issue)"
 
 modulator:
 	@$(PYTHON) scripts/rundeck.py modulator --corner '$(CORNER)' --vdd '$(VDD)' --temp '$(TEMP)' --res '$(RES)' --cap '$(CAP)'
@@ -21,8 +22,14 @@ modulator:
 testmode:
 	@$(PYTHON) scripts/rundeck.py testmode --corner '$(CORNER)' --vdd '$(VDD)' --temp '$(TEMP)' --res '$(RES)' --cap '$(CAP)' --vcm '$(VCM)'
 
-stress-table drift:
+drift:
 	@echo "error: 'make $@' is not built yet (it comes with the aging element, see signoff/pending)" >&2; exit 2
+
+# The drift tool's rate table: aging/stress_table.csv (committed) from the first integrator with the
+# aging element (aging/bti.va, compiled by OpenVAF into build/aging/) at tt over 1.08-1.32 V and
+# 0-125 C; needs build/extracted/ota1.merged.spice (make layout); two ngspice runs at a time.
+stress-table:
+	@$(PYTHON) aging/stress_table.py
 
 # The test command: the project's sign-off. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means every
 # failure is on signoff/pending, which is printed here. The drawn blocks' own configurations run

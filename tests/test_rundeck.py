@@ -43,7 +43,7 @@ class RefusedInputs(unittest.TestCase):
         self.refused(["modulator", "RES=nokit"], "is not one of: typ wcs bcs")
 
     def test_later_commands_say_so(self):
-        for target in ("stress-table", "drift"):
+        for target in ("drift",):
             done = make(target)
             self.assertNotEqual(done.returncode, 0)
             self.assertIn("not built yet", done.stderr)
