@@ -14,7 +14,7 @@ help:
 	@echo "make testmode VCM=0.2,0.4,0.6 TEMP=125      test mode at each VTST level: bitstream mean"
 	@echo "make decimator                              sinc3 bench (rtl/tb_sinc3.sv, Icarus): failures, cases, full-scale words"
 	@echo "make test                                   signoff run, pending list; fails on SIGNOFF FAIL"
-	@echo "make stress-table                           not built yet (third issue)"
+	@echo "make stress-table                           aging/stress_table.csv: K per input device and offset drift, tt, 1.08-1.32 V, 0-125 C"
 	@echo "make drift LOG=examples/field.csv           offset at each log entry and at ten years (tetdrift/)"
 
 modulator:
@@ -26,8 +26,11 @@ testmode:
 decimator:
 	@$(PYTHON) benches/decimator.py
 
+# The drift tool's rate table: aging/stress_table.csv (committed) from the first integrator with the
+# aging element (aging/bti.va, compiled by OpenVAF into build/aging/) at tt over 1.08-1.32 V and
+# 0-125 C; needs build/extracted/ota1.merged.spice (make layout); two ngspice runs at a time.
 stress-table:
-	@echo "error: 'make $@' is not built yet (it comes with the aging element, see signoff/pending)" >&2; exit 2
+	@$(PYTHON) aging/stress_table.py
 
 # The drift tool (tetdrift/, Python): LOG is a field log (see examples/field.csv), TABLE the stress
 # table that make stress-table writes.

@@ -42,11 +42,6 @@ class RefusedInputs(unittest.TestCase):
     def test_unknown_passive_corner(self):
         self.refused(["modulator", "RES=nokit"], "is not one of: typ wcs bcs")
 
-    def test_later_commands_say_so(self):
-        done = make("stress-table")
-        self.assertNotEqual(done.returncode, 0)
-        self.assertIn("not built yet", done.stderr)
-
     def test_drift_needs_a_log(self):
         done = make("drift")
         self.assertNotEqual(done.returncode, 0)
