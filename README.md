@@ -105,8 +105,10 @@ reads 0 in all six runs.
 |---|---|
 | `make modulator CORNER=tt VDD=1.2 TEMP=27` | runs the whole transistor-level modulator on the `mod_dc` deck (0.25 FS DC input, 8 reset cycles, 288 after release) at that condition and prints the bitstream mean over cycles 33-288, the power, the cost (Newton iterations and timepoints a cycle, and how many segments the run took), the elapsed time and the 256 bits. It runs in segments as signoff's runs do (`benches/modseg.py`: a segment that stops starts again from its last checkpoint). CORNER is any kit process (tt, ss, ff, sf, fs); passives are typical unless RES= or CAP= (typ, wcs, bcs) say otherwise. `python3 scripts/rundeck.py modulator ... --reference` starts at signoff's reltol 1e-4 with a 20 ns limit (the accuracy check's reference). |
 | `make testmode VCM=0.2,0.4,0.6 TEMP=125` | runs the `testmode` deck (TM = 1, VTST = each VCM, INP/INN held at +-0.0625 V) at each level side by side and prints each bitstream mean. CORNER and VDD are optional as above. |
-| `make stress-table` | coming later (third issue): builds the degradation-rate table over the supply and temperature grid. Today it says so and exits 2. |
-| `make drift LOG=field.csv` | coming later (third issue): applies the table to a field log. Today it says so and exits 2. |
+| `make stress-table` | writes `aging/stress_table.csv` (committed; generator `aging/stress_table.py`): at tt over VDD 1.08-1.32 V (5 points) and 0-125 C (6 points), the first integrator's test-mode offset deck with the aging element (`aging/bti.va`, compiled by OpenVAF) in series with each OTA1 input gate: each input device's Vsg and rate K (mV s^-0.16) and the offset change after ten years, with Vsg_ref in the header. Needs `make layout` first (the extracted ota1); two ngspice runs at a time; 286 s wall, 523 s of ngspice CPU in its first run. |
+| `make drift LOG=examples/field.csv` | the drift tool (`tetdrift/`, `python3 -m tetdrift LOG --table aging/stress_table.csv`): the production test's offset reading (the log's first entry) plus the log's supply and temperature, by equivalent stress time per device, into the offset at each entry and at ten years (the logged profile repeated), signed under the table's convention, with the bound abs(Vos0) + abs(dVos) and, where the log holds later readings, a fit of the drift's sign and scale. Out-of-grid, missing and malformed entries follow review R9: a flagged fill or extrapolation, or an error naming the line (exit 2). Its output on the example log is below. |
+| `make decimator` | the sinc3 decimator's bench (`rtl/tb_sinc3.sv` on `rtl/sinc3.sv`, Icarus) against a direct-convolution reference: six cases (all ones, all zeros, random, 0.25 FS, TM change and reset mid-word); prints fail_count, cases, full_scale_word (+16777216) and neg_full_scale_word (-16777216); about a second. |
+| `python3 rtl/tester_read.py BITS` | the production tester's reading: the 256 bits of a test-mode run (cycles 33-288; a transistor run has no more) repeated into `rtl/sinc3.sv` after a flush; prints the first valid word and offset_uv = word / 2^24 x 0.5 V x 1e6. |
 | `make layout` | draws the first integrator's drawn cells, caps1, cmfb1 and ota1 (`layout/integ1.py`, KLayout with the kit's PCells), into `build/layout/` (never committed), then extracts ota1 (`signoff extract signoff/ota1.toml ota1`) and merges each device's fingers into one multi-finger device for simulation (`scripts/merge_fingers.py`, `build/extracted/ota1.merged.spice`). |
 | `make test` | the test command: builds the layout, prints `signoff/pending`, runs `signoff run` on `signoff/caps1.toml`, `signoff/cmfb1.toml` and `signoff/ota1.toml` (drc, lvs, pex on each drawn block) and on `signoff/tetdrift.toml` (the specification, on their extraction), and fails on SIGNOFF FAIL. |
 
@@ -120,13 +122,16 @@ warning. Each run has its own folder under `build/make/` (a subfolder a segment,
 ## Set-up on a fresh machine
 
 The project needs, on PATH: `ngspice` (45, with OSDI), `klayout` (the layout script, with the
-kit's PCells), `make`, `patch`, `python3` (3.11 or newer), and `signoff`, the machine's sign-off
-command; and the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`). `.ci/run` installs the
-Debian packages it can (make, patch, python3) and stops with a clear message when ngspice,
-klayout, signoff or the kit is missing. Then:
+kit's PCells), `magic` and `netgen` (signoff's extraction and LVS), `openvaf` (the aging element),
+`iverilog` and `vvp` (13; the decimator's bench), `verilator` (the model), `yosys` and `openroad`
+with ORFS at `$FLOW_HOME` (the decimator's flow), `make`, `patch`, `python3` (3.11 or newer) with
+numpy, pytest and hypothesis, and `signoff`, the machine's sign-off command; and the IHP SG13G2 kit
+under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`). `.ci/run` installs the Debian packages it can (make,
+patch, python3) and the Python packages (pip), and stops with a clear message when any other tool,
+ORFS or the kit is missing. Then:
 
     git clone <this repository> tetdrift && cd tetdrift
-    bash .ci/run            # the CI: unit tests of the command checks, then make test
+    bash .ci/run            # the CI: pytest on tests/, then make test
     make modulator          # one whole-modulator run at tt
 
 `signoff` is the project's sign-off. Its last line is the verdict: only **SIGNOFF PASS** is

@@ -14,14 +14,14 @@ locked `signoff/tetdrift.limits.toml`; its figure comes from the bench of the sa
 | R2 | OTA benches put the pMOS gates at VOCM | `benches/ota1_dc.sp`, `benches/ota1_offset.sp`: bench-side servo around VCMI; print `vicm_v` and `vsd_tail_v`; rows `ota1_gain`, `ota1_offset` | issue 2 |
 | R3 | Beta multiplier current spread | rows `bias_ib1_range` (IB1 at every corner, 0/27/125 C), `bias_itot`, `bias_start_1us`, `bias_start_10ms`, `bias_start_hold` (bias cell alone); planted fault `bias_startup_removed`; every OTA bench instantiates `bias` | issue 2 |
 | R4 | Reset left capacitor-only nodes undefined | reset switches in `ip/integ1.spice`, `ip/integ2.spice` (inputs to VCMI, outputs to VOCM, CMC to VBCM), comparator reset by RSTN; `.ic` and 8 reset cycles in `benches/tetdrift_tb.inc`; rows `cm_release_ota1`, `cm_release_ota2` (`benches/cm_release.sp`); planted fault `cmfb_reference_reversed` | issue 2 |
-| R5 | sinc3 mixes states across reset and mode changes | not built yet: decimator bench case (pending `decimator`) | issue 3 |
-| R6 | 256-bit window makes the model match flaky | not built yet: model bench (pending `model`); `mod_dc` already prints x1 at cycles 32 and 288 | issue 3 |
+| R5 | sinc3 mixes states across reset and mode changes | `rtl/sinc3.sv` flushes on RSTN (at once, and through the two edges of its synchronised release) or a TM change (two-stage synchroniser) and raises `valid` from the third word; `rtl/tb_sinc3.sv` (`benches/decimator.py`) cases tm_change and reset_mid_word against a convolution reference started at the flush; rows `decimator_failures`, `decimator_cases`; planted fault `sinc3_tm_flush_removed` | issue 7 |
+| R6 | 256-bit window makes the model match flaky | `benches/model.py`: the transistor run of the mod_dc deck inside the model bench, the model (`model/tetdrift_model.sv`) started from that run's x1 and x2 at release with D = 0 held until the first strobe; prints `match_fs`, x1 at cycles 32 and 288 from both, `first_diff_bit`; locked row `model_match` | issue 7 |
 | R7 | DAC selects could change while phase 2 closed | comparator strobed by P1 in `ip/tetdrift.spice`; selects gated by P2D in `ip/ctrl.spice`; rows `clk_gap_min`, `clk_gap_max`, `clk_adv`, `clk_edge` (`benches/clk.sp`), `ctrl_gating` (`benches/cmp.sp`), `dac_order_lag`, `dac_sel_idle`, `dac_top_min`, `dac_top_max`, `bs_delay` (`benches/dac_order.sp`, whole modulator, 25 cycles at 0.8 FS); planted faults `clock_gap_removed` and `dac_select_ungated` | issue 2 |
-| R8 | Drift tool signed a drift one reading cannot reveal | not built yet (pending `drift-tool`) | issue 3 |
-| R9 | Rate table undefined outside its grid | not built yet (pending `aging-element`, `stress-table`) | issue 3 |
-| R10 | 50 mV anchor named no corner | not built yet (pending `aging-element`) | issue 3 |
+| R8 | Drift tool signed a drift one reading cannot reveal | `tetdrift/drift.py` prints the signed estimate under the table's convention and the bound abs(Vos0) + abs(dVos), and fits the drift's sign and scale to later readings; fills take the grid point of the largest rate difference; `tests/test_drift.py` (both signs of Vos0 against both signs of drift, the bound, the fit, the fills) | issue 7 |
+| R9 | Rate table undefined outside its grid | element zero at zero stress (`aging/bti.va`; rows `aging_zero_time`, `aging_zero_vsg`); the table stores K per device with exponent, unit, corner and generator (`aging/stress_table.csv`, `tests/test_agedeck.py`); the drift tool interpolates ln K in V and 1/T, counts VDD below 0.5 V as no stress and no recovery, takes T below 0 C as 0 C, extrapolates above the grid with the element's law and flags it (`tetdrift/table.py`; one pytest a rule in `tests/test_drift.py`) | issue 7 |
+| R10 | 50 mV anchor named no corner | element normalised, Vsg sensed on the device side, Vsg_ref at tt, 1.32 V, 125 C with the elements in place (docs/notes/aging-element.md); rows `aging_anchor_inn`, `aging_anchor_inp` (50.0 and 55.0 mV within 0.5 %), `stress_table_check` (the table's worst point against a transistor run, within 20 %) | issue 7 |
 | R11 | OTA1 1/f budget needs ~1,000 um2 per device | areas and split in `ip/ota1.spice`; `benches/flicker.sp` (single-device .noise check of the kit's flicker constant), rows `flicker_pair`, `flicker_sink`, `flicker_load`; noise bench's `vn_ota_uv`; the pair, sinks and loads drawn as matched arrays (`layout/integ1.py`: pair cross-coupled with dummies, sinks and loads interdigitated), `signoff/ota1.toml` (drc, lvs, pex), every row on the extracted ota1 | issue 2; drawn in issue 6 |
-| R12 | OTA1 swing margin at 1.08 V | Ci1 = 16 pF in `ip/caps1.spice`; `ota1_dc.gain_swing_db` (gain at +-0.2 V per side), row `ota1_gain_swing` | issue 2 (model part: issue 3) |
+| R12 | OTA1 swing margin at 1.08 V | Ci1 = 16 pF in `ip/caps1.spice`; `ota1_dc.gain_swing_db` (gain at +-0.2 V per side), row `ota1_gain_swing`; the model takes OTA1's gain against its output from `benches/model_gain.sp` at each corner (`benches/model.py`) | issue 2 (model part: issue 7) |
 | R13 | No simulation-time budget | cost table in README.md (measured runs); the four planted faults sit on short benches (`bias_start`, `clk`, `cm_release`, `cmp`); whole-modulator decks save only the nodes they read | issue 2 |
 
 ## Second review of the plan (issue 4)
@@ -30,7 +30,7 @@ locked `signoff/tetdrift.limits.toml`; its figure comes from the bench of the sa
 |---|---|---|---|
 | 1 | Nothing holds OTA2's input common mode | held for the plan: with Cs2 bottoms only shorted in phase 2 and Cr2 bottoms shorted in phase 1, neither pair moves common-mode charge. Fixed: `ip/integ2.spice` puts both Cs2 bottoms on VOCM in phase 2 | row `ota2_icm` (`mod_dc.ota2_icm_err_mv`, OTA2's input CM against VCMI at the end of the 297-cycle run): -0.61 / +0.73 / -0.29 mV at tt / ss_cold / ff_hot in the sign-off run of commit 439b6c3 (limit +-30 mV) |
 | 2 | Highest bias current never checked at the lowest supply | held for the plan: every row took ff at 1.32 V | rows `ota1_gain_ff_lowv` (75.1 dB, met), `ota1_swing_ff_lowv` (47.8 dB against 55: the case holds for this design, still open and on `signoff/pending`), `dc_mean_ff_lowv` (0.25, met) at ff, 1.08 V, 125 C, bcs passives, in the sign-off run of commit 439b6c3 |
-| 3 | 25-bit sinc3 wraps at positive full scale | held for the plan: 256^3 = 2^24 needs 26 signed bits with +1/-1 coding | not built yet: the rule (26-bit signed words; all-ones and all-zeros cases expecting +2^24 and -2^24) is written in the pending row `decimator` |
+| 3 | 25-bit sinc3 wraps at positive full scale | held for the plan: 256^3 = 2^24 needs 26 signed bits with +1/-1 coding; `rtl/sinc3.sv` words are 26 bits | `rtl/tb_sinc3.sv` cases all_ones and all_zeros expecting 16777216 and -16777216 written as numbers; rows `decimator_full_scale`, `decimator_neg_full_scale`; planted fault `sinc3_word_25bit` |
 
 ## Review of the first circuit (C1-C7, issue 6)
 
