@@ -17,8 +17,9 @@
 * SH SHB the Cr shorts (8 + 1 um nMOS), about 25-50 fF; TMI TMIB the test-mode mux (2 x 16 um
 * nMOS, 2 x 32 um pMOS), about 100-150 fF; RST RSTB twelve 1 um reset tgs, about 30-60 fF. Drivers
 * nMOS 1 um, pMOS 2.2 um give edges of 0.3-1 ns into these; sharper edges (the first cut's 0.1 ns)
-* only multiplied the transient's timepoints (docs/notes/transient-cost.md). BS drives up to 1 pF
-* off the IP (nMOS 6 um, pMOS 14 um).
+* only multiplied the transient's timepoints (docs/notes/transient-cost.md). SH's rise and SHB's
+* fall (the Cr shorts closing) are slowed on purpose to about 1 ns by weak long-channel devices
+* (see the Cr shorts below). BS drives up to 1 pF off the IP (nMOS 6 um, pMOS 14 um).
 .subckt ctrl VDD VSS Q QB P1 P1D P2 P2B P2D TM RSTN DP DPB DN DNB SH SHB TMI TMIB RST RSTB BS STB
 
 * ---- DAC select +: NDP = NAND(P2D, Q); DPB = NDP, DP = NOT NDP (pair from NDP)
@@ -48,12 +49,20 @@ XMSNDbn DN SNT VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMSNDbp DN SNT VDD VDD sg13_lv_pmos w=2.2u l=0.13u ng=1 m=1
 
 * ---- Cr bottom-plate shorts: SH = P1D, SHB = NOT P1D
+* Closing edge (SH rising, SHB falling) slowed: the short swings the Cr bottoms from VREFP/VREFN to
+* about 0.5 V and, with the Cs bottoms moving on P1D, kicks the summing node below its 0.2 V level
+* faster than the nMOS-only top switch XT1 can hold it; with 2.2/1 um drivers (SH edge 0.08 ns) the
+* kick took integ1's SN to -0.129 V at ff_hot, past dac_top_min's -0.1 V, and let XT2 leak from the
+* held OTA input (review C7). Long-channel pull-up and pull-down (L = 0.5 um: the edge moves little
+* over the corners) give SH 1.0-1.2 ns and SHB 0.65-0.81 ns (10-90 %, tt, ss_cold, ff_hot; scratch
+* edge run into the two Cr-short tgs); SN's least is -0.020 V at ff_hot (docs/notes/dac-top-min.md).
+* Opening edge (SH falling, SHB rising) kept fast: the short must open well before DP/DN.
 XMSSIn SSN P1D VSS VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 m=1
 XMSSIp SSN P1D VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
 XTSS P1D SST VDD VSS VDD VSS tg W=0.7u L=0.13u
 XMSSDan SH SSN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-XMSSDap SH SSN VDD VDD sg13_lv_pmos w=2.2u l=0.13u ng=1 m=1
-XMSSDbn SHB SST VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMSSDap SH SSN VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 m=1
+XMSSDbn SHB SST VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1
 XMSSDbp SHB SST VDD VDD sg13_lv_pmos w=2.2u l=0.13u ng=1 m=1
 
 * ---- test mode: TMI = TM, TMIB = NOT TM

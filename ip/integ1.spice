@@ -33,7 +33,11 @@ XRNN CRNB VREFN DP DPB VDD VSS tg W=4u
 XRNP CRNB VREFP DN DNB VDD VSS tg W=4u
 XRSH CRPB CRNB SH SHB VDD VSS tg W=8u
 * Top-plate switches on P1/P2 (they open first: bottom-plate sampling). At 0.2 V only the nMOS half
-* conducts; W = 4 um gives about 600 Ohm there.
+* conducts; W = 4 um gives about 600 Ohm there. The phase-1 kick (Cs bottoms on P1D, Cr bottoms
+* shorted on SH) took SN below VSS through that Ron (-0.129 V at ff_hot with 0.08 ns SH edges);
+* ctrl closes the Cr short in about 1 ns instead, which holds SN at -0.020 V there without
+* widening these switches (W = 8 um gave -0.053 V, with more junction and injection on the
+* summing node; docs/notes/dac-top-min.md).
 XT1P SP VCMI P1 P1B VDD VSS tg W=4u
 XT1N SN VCMI P1 P1B VDD VSS tg W=4u
 XT2P SP GN P2 P2B VDD VSS tg W=4u

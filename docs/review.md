@@ -44,4 +44,4 @@ Figures that name no run are not given here; the sign-off run that the README na
 | C4 | OTA1's sinks carry less than its tail | `ip/ota1.spice` resized: loads at 0.76 of the tail, so each sink carries about 1.26 tail at every corner, with R11's 1/f split kept | `benches/ota1_settle.sp` (error at 400 ns, slew rate, sink/tail ratio); `benches/ota1_dc.sp`; rows listed in `signoff/tetdrift.toml` under OTA1 |
 | C5 | The noise self-check cannot fail | a transient check of the referral: `integ1` (a run-time copy with a known +-1 mV source at OTA1's INN gate) with ideal phases and the DAC held, against the referral computed as the noise bench does (`benches/referral.py`) | row `noise_referral` (ratio within 2 %) at every corner, 125 C, on the extracted caps1, cmfb1 and ota1; docs/notes/noise-referral-leakage.md |
 | C6 | Test-mode row cannot show VTST reaches Cs | the testmode deck prints AP - VTST and AN - VTST at a phase-1 end | row `testmode_vtst` (1 mV) at every corner and both levels |
-| C7 | Benches on ideal currents; gain from .op pairs; DAC top plate below VSS; clock drivers oversized | `benches/bias_ib.sp` loads the bias cell with the OTAs' own diodes; `benches/flicker.sp` takes its currents from the bias cell and follows `ip/ota1.spice`; `benches/ota1_dc.sp` reads gain small-signal and prints the .op pair beside it; clkgen and ctrl drivers sized for their real loads, `benches/clk.sp` loads each output with its real gate load | rows `bias_ib1_range`, `flicker_*`, `ota1_gain`, `clk_edge`, `clk_adv`, `dac_top_min` |
+| C7 | Benches on ideal currents; gain from .op pairs; DAC top plate below VSS; clock drivers oversized | `benches/bias_ib.sp` loads the bias cell with the OTAs' own diodes; `benches/flicker.sp` takes its currents from the bias cell and follows `ip/ota1.spice`; `benches/ota1_dc.sp` reads gain small-signal and prints the .op pair beside it; clkgen and ctrl drivers sized for their real loads, `benches/clk.sp` loads each output with its real gate load; the DAC top-plate kick traced to the Cr short's 0.08 ns closing edge (SH), which `ip/ctrl.spice` now slows to about 1 ns (a wider XT1 was tried and not kept; docs/notes/dac-top-min.md) | rows `bias_ib1_range`, `flicker_*`, `ota1_gain`, `clk_edge`, `clk_adv`, `dac_top_min` |
