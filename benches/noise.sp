@@ -155,6 +155,8 @@ set vin1ng_s = $&vin1_ng
 * integrated here by trapezoids on the 20-a-decade grid (ngspice's own inoise_total, printed as
 * vin1_ng_uv, fits a power law between points and read 6 % high in the self-check)
 setplot noise1
+* the OTA's input-referred density, 1 Hz-1 kHz, for the datasheet's plot (frequency, V/rtHz)
+wrdata noise_density.txt inoise_spectrum
 let p1 = inoise_spectrum^2
 let np = length(frequency)
 set nb = $&np
