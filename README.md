@@ -119,6 +119,45 @@ choices named, and nothing runs; a VDD, TEMP or VCM outside the specification's 
 warning. Each run has its own folder under `build/make/` (a subfolder a segment, and
 `segments.txt`, a line a segment) and uses one ngspice thread; see the cost table for its time.
 
+## `make drift` on the example log
+
+`make drift LOG=examples/field.csv` in a fresh clone of commit 44bb95b (after `make layout` and
+`make stress-table`, which wrote the committed table again, unchanged: 292 s wall, 516 s of ngspice
+CPU):
+
+```
+tetdrift drift: log examples/field.csv, table aging/stress_table.csv (corner tt, exponent 0.16, referral g = 1.0026, 1.0018 to 1.0033 over the grid)
+sign convention: dvos_10y_mv is the first integrator's input-referred offset after ten years of constant stress at the row's point minus the fresh one, in mV, with vos as benches/integ1_offset.sp reads it (x1 = OUTP - OUTN drift per cycle over the drift per cycle per volt of AP - AN), so a positive dvos moves x1 as a positive AP - AN does; at tt without mismatch it comes from the INP-side device (XM1) shifting 1.1 times the INN-side one
+production test offset (line 7): -180.0 uV
+ line       time_h   vdd_v  temp_c     dvos_uv  estimate_uv   bound_uv  reading_uv  flags
+    7            0     1.2      27       +0.00      -180.00     180.00      -180.0  
+    8            2    1.26      85     +355.27      +175.27     535.27              
+    9           10       0      30     +828.67      +648.67    1008.67              no stress below 0.5 V
+   10           24    1.26      90     +828.67      +648.67    1008.67              
+   11           34       0      30     +962.57      +782.57    1142.57              no stress below 0.5 V
+   12           48    1.26      95     +962.57      +782.57    1142.57              
+   13           58       0      30    +1053.04      +873.04    1233.04              no stress below 0.5 V
+   14           72     1.3     110    +1053.04      +873.04    1233.04              
+   15           76     1.3     135    +1112.07      +932.07    1292.07              T 135 C above the grid's 125 C: extrapolated with the element's law
+   16           78     1.3     110    +1174.81      +994.81    1354.81              
+   17           82       0      30    +1210.39     +1030.39    1390.39              no stress below 0.5 V
+   18           96    0.95      60    +1210.39     +1030.39    1390.39              VDD 0.95 V outside the grid 1.08-1.32 V: extrapolated with the element's law
+   19           98    1.26      90    +1210.50     +1030.50    1390.50              
+   20          108       0      30    +1237.03     +1057.03    1417.03              no stress below 0.5 V
+   21          120    1.26     125    +1237.03     +1057.03    1417.03              temp_c missing: filled with the worst grid point's 125
+   22          130       0      30    +1313.47     +1133.47    1493.47              no stress below 0.5 V
+   23          144     1.2      70    +1313.47     +1133.47    1493.47              
+   24          720     1.2      70    +1496.31     +1316.31    1676.31              
+at ten years (the logged profile of 720 h repeated, 122 periods begun): dvos +3226.57 uV, estimate +3046.57 uV, bound 3406.57 uV
+flags over the profile: no stress below 0.5 V; T 135 C above the grid's 125 C: extrapolated with the element's law; VDD 0.95 V outside the grid 1.08-1.32 V: extrapolated with the element's law; temp_c missing: filled with the worst grid point's 125
+fit: no offset reading after the first, so the estimate keeps the table's sign convention and the bound stands
+```
+
+The estimate is signed under the table's convention (the INP-side device degrades 1.1 times
+faster); a chip whose other device is the faster one drifts the other way, which the bound
+covers (review R8). A later offset reading in the log (offset_uv) makes the tool fit the drift's
+sign and scale to it.
+
 ## Set-up on a fresh machine
 
 The project needs, on PATH: `ngspice` (45, with OSDI), `klayout` (the layout script, with the
