@@ -22,7 +22,9 @@
 *   loads 283u/10u = 2,830 um2, both in strong inversion: their low gm/Id also keeps the white
 *   noise that sampling folds into the band (noise bench, vn_fold) at its first-cut level.
 * Speed (benches/ota1_settle.sp, full-scale step with the DAC's charge adding): error 4.9e-5 at
-*   400 ns at ss_cold (architecture 1e-4), 8e-7 at tt, 4e-6 at ff_hot.
+*   400 ns at ss_cold (architecture 1e-4), 8e-7 at tt, 4e-6 at ff_hot on the schematic; on the
+*   drawn cell (extracted, its wiring on the folding nodes) 9.2e-5 at ss_cold, 1.2e-6 at tt and
+*   5.6e-6 at ff_hot (signoff sim of ota1_settle, docs/notes/ota1-layout.md).
 * Swing (review R12): at 1.08 V and 125 C, +-0.2 V per side leaves about 0.34 V for each stack
 *   (sink + cascode, load + cascode), and each device's Vdsat there is 0.18-0.25 V: the gain at
 *   +-0.2 V per side falls to 48.6 dB at ss_cold 125 C (55 at 0 and 27 C and at tt and ff_hot).

@@ -60,3 +60,8 @@ with the merged netlist and 10 min 41 s with Magic's 300 finger-devices. Also me
 extracted cell: flicker_pair 2.18, flicker_sink 1.54, flicker_load 1.08 uV; ota1_settle_err
 1.2e-6; noise_referral 1.0017; ota1_offset sigma 0.237 mV (50 samples); integ1_offset sigma 224 uV
 (20 samples).
+
+At ss_cold and ff_hot (`signoff sim ... --corner ss_cold,ff_hot`, this session, extracted): ota1_settle_err
+9.2e-5 at ss_cold (4.9e-5 on the schematic: the drawn cell's wiring loads the folding nodes; the
+architecture's 1e-4 is met with little room), 5.6e-6 at ff_hot; noise 9.50 and 10.55 uV; ota1_gain
+lowest 76.4 dB (ss_cold, 125 C); cm_release_ota1 4.1 and 23.8 mV; noise_referral 1.001-1.0035.
