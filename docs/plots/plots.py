@@ -18,6 +18,7 @@ names its generator and its source; each plot's title names its data.
 """
 import importlib.util
 import json
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -89,14 +90,15 @@ def png():
         plt.close(fig)
         print("wrote docs/%s" % name)
 
-    src = (DATA / "spectrum_tt.txt").read_text().splitlines()[0].split("(", 1)[1].rstrip(")")
+    # the run, short: the data files' first lines name it in full
+    src = "signoff sim " + re.search(r"\d{4}-\d\d-\d\d", (DATA / "spectrum_tt.txt").read_text()).group(0)
     s = rows(DATA / "spectrum_tt.txt")
     fig, ax = plt.subplots(figsize=(7, 3.6))
     ax.semilogx([r[1] for r in s[1:]], [r[2] for r in s[1:]], lw=0.7)
     ax.axvline(1000, color="grey", ls="--", lw=0.7)
     ax.set_xlabel("Hz")
     ax.set_ylabel("dBFS (Blackman-Harris, 2^16 bits)")
-    ax.set_title("Model spectrum, -6 dBFS at 265.6 Hz, tt (%s)" % src, fontsize=8)
+    ax.set_title("Model spectrum, -6 dBFS at 265.6 Hz, tt block parameters (%s)" % src, fontsize=9)
     save(fig, "plot-spectrum.png")
 
     g = rows(DATA / "gain_tt.txt")
@@ -113,7 +115,7 @@ def png():
     ax.loglog([r[0] for r in nd], [r[1] * 1e9 for r in nd])
     ax.set_xlabel("Hz")
     ax.set_ylabel("nV/rtHz at OTA1's input")
-    ax.set_title("OTA1 input noise density in its phase-2 network, 125 C, tt (%s)" % src, fontsize=8)
+    ax.set_title("OTA1 input noise density in its phase-2 network, 125 C, tt (noise bench, signoff sim)", fontsize=8)
     save(fig, "plot-noise-density.png")
 
     mv = rows(DATA / "mean_vs_input_tt.txt")
@@ -124,7 +126,7 @@ def png():
             label="transistors, every corner")
     ax.set_xlabel("DC input (FS)")
     ax.set_ylabel("bitstream mean - input (FS)")
-    ax.set_title("Mean against input, 256 bits after 32 (%s)" % src, fontsize=8)
+    ax.set_title("Mean against DC input, 256 bits after 32\n(model: %s; transistors: sign-off run)" % src, fontsize=8)
     ax.legend(fontsize=8)
     save(fig, "plot-mean-vs-input.png")
 

@@ -4,9 +4,11 @@ tetdrift is a second-order, single-bit, fully differential switched-capacitor de
 modulator on IHP SG13G2 (sg13_lv devices, cap_cmim), the front end of a bridge-sensor chip:
 512 kHz clock, OSR 256 (1 kHz band), full scale +-0.5 V differential, 1.08-1.32 V, 0-125 C,
 12 uV rms input noise in band. A test mode shorts the input to a chosen common mode so that a
-production tester reads the modulator's own offset; later parts of the IP (a sinc3 decimator, a
-real-number model and an aging tool) turn that reading and a field log of supply and temperature
-into offset drift over life. The circuit is hand-written SPICE, one cell a file in `ip/`.
+production tester reads the modulator's own offset through the sinc3 decimator (`rtl/sinc3.sv`);
+an aging tool (`aging/`, `tetdrift/`) turns that reading and a field log of supply and temperature
+into offset drift over life; a real-number model (`model/`) carries the modulator's behaviour for
+system simulation. The circuit is hand-written SPICE, one cell a file in `ip/`; the datasheet is
+`docs/datasheet.md`.
 
 ```
          TM  VTST                     VREFP VREFN                 VREFP VREFN
@@ -25,49 +27,53 @@ specification's locked table `signoff/tetdrift.limits.toml`.
 
 ## Results
 
-From the sign-off run of commit caaf7e6: `bash .ci/run` (which runs `make test`: the layout, then
-`signoff run` on `signoff/caps1.toml`, `signoff/cmfb1.toml` and `signoff/tetdrift.toml`) in a
-fresh clone with an empty HOME and a copy of the shared folder beside it, on 2026-12-23, on this
-project's 8-core machine (with one `make modulator` run from another clone beside it for part of
-the time): 1:29:42 elapsed, 493 CPU-minutes (29,519 s user + 82 s system). caps1 and cmfb1 are
-drawn and simulated from their extraction (capacitance only); every other cell from its schematic
-("met on the schematic"). "Where" is the corner of the worst value.
+From the sign-off run of commit 6d80a27: `bash .ci/run` (pytest on `tests/`, then `make test`: the
+layout and ota1's merged extraction, then `signoff run` on `signoff/caps1.toml`,
+`signoff/cmfb1.toml`, `signoff/ota1.toml` and `signoff/tetdrift.toml`) in a fresh clone with an
+empty HOME, CI=true and a copy of the shared folder beside it, on 2026-12-24, on this project's
+8-core machine with nothing else running: exit 0, 1:21:20 elapsed, 565 CPU-minutes (33,787 s user
++ 113 s system). caps1, cmfb1 and ota1 are drawn, and every row simulates their extraction
+(capacitance only; ota1's with each device's fingers merged, `scripts/merge_fingers.py`); every
+other cell from its schematic (signoff still words each row "met on the schematic", and its notes
+name the cells simulated from their netlists). "Where" is the corner of the worst value.
 
-That run ended **SIGNOFF OPEN tetdrift (not signed off)**: both drawn blocks passed drc, lvs, pex
-and their rows (SIGNOFF PASS caps1, SIGNOFF PASS cmfb1), the lock and faults checks passed (4 of 4
-planted faults caught), and every row that failed is on `signoff/pending` (spec: 44 of 51 items
-passed). Only SIGNOFF PASS is signed off.
+That run ended **SIGNOFF OPEN tetdrift (not signed off)**: the three drawn blocks passed drc, lvs,
+pex and their rows (SIGNOFF PASS caps1, SIGNOFF PASS cmfb1, SIGNOFF PASS ota1), the lock and
+faults checks passed (6 of 6 planted faults caught), and every row that failed is on
+`signoff/pending` (spec: 59 of 64 items passed). Only SIGNOFF PASS is signed off.
 
-All ten long whole-modulator runs completed, in segments (`benches/modseg.py`): nine in one
-piece, testmode at ss_cold, 0.6 V in two (it stopped at 420.9 us and went on from the checkpoint
-at 414.6 us). The bitstream mean is 0.242 at every corner and at ff, 1.08 V, 125 C; test mode
-reads 0 in all six runs.
+All thirteen long whole-modulator runs (mod_dc at four conditions, testmode at six, the model
+bench's transistor run at three) completed in one segment each. The bitstream mean at 0.25 FS is
+0.242 at every corner and at ff, 1.08 V, 125 C; test mode reads 0 in four runs and +1/128
+(0.0078, one bit of 256) at tt and ss_cold with VTST = 0.2 V. The model: SNDR 85.48 / 85.43 /
+84.89 dB at tt / ss_cold / ff_hot (noise-limited), and it matches the transistor means to one
+step (0.0078 FS) at every corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| In-band input noise, 1 Hz to 1 kHz, rms, at 125 C: .noise of the extracted first OTA in its integrating-phase network plus switch kT/C | at most 12 | 10.67 | uV | ff_hot temp=125 | 9.5443 | 10.67 | met on the schematic |
-| First OTA DC gain at zero differential output, extracted | at least 55 | 76.46 | dB | ss_cold temp=125 | 76.46 | 85.943 | met on the schematic |
-| First OTA input offset, sigma, untrimmed, fixed-seed mismatch | at most 1.5 | 0.20695 | mV | tt, sigma of 50 samples | 0.20695 | 0.20695 | met on the schematic |
+| In-band input noise, 1 Hz to 1 kHz, rms, at 125 C: .noise of the extracted first OTA in its integrating-phase network plus switch kT/C | at most 12 | 10.548 | uV | ff_hot temp=125 | 9.5042 | 10.548 | met on the schematic |
+| First OTA DC gain at zero differential output, extracted | at least 55 | 76.366 | dB | ss_cold temp=125 | 76.366 | 85.933 | met on the schematic |
+| First OTA input offset, sigma, untrimmed, fixed-seed mismatch | at most 1.5 | 0.23659 | mV | tt, sigma of 50 samples | 0.23659 | 0.23659 | met on the schematic |
 | Bitstream mean with a 0.25 FS DC input, 256 cycles after 32 cycles of settling, transistor level | at least 0.23, at most 0.27 | 0.24219 | FS | tt | 0.24219 | 0.24219 | met on the schematic |
-| Test mode, input shorted to a 0.2 V or 0.6 V common mode: bitstream mean, same window, transistor level | at least -0.012, at most 0.012 | 0 | FS | tt vcm=0.2 | 0 | 0 | met on the schematic |
-| SNDR at -6 dBFS in 1 kHz, real-number model with the corner's block parameters | at least 82 |  | dB |  |  |  | not measured |
-| Model against transistors: difference of bitstream means at 0.25 FS, same window | at most 0.01 |  | FS |  |  |  | not measured |
-| Power drawn from the supply and the references while converting, typical corner | at most 650 | 232.32 | uW | tt | 232.32 | 232.32 | met on the schematic |
-| In-band input noise, stretch | at most 8 | 10.67 | uV | ff_hot temp=125 | 9.5443 | 10.67 | missed on the schematic (stretch) |
-| SNDR at -6 dBFS, stretch | at least 86 |  | dB |  |  |  | not measured (stretch) |
-| OTA1 DC gain at +-0.2 V per side of differential output (R12), the lower of the two | at least 55 | 48.596 | dB | ss_cold temp=125 | 48.596 | 83.876 | missed on the schematic |
-| OTA1 tail device Vsd with the inputs at VCMI (R2) | at least 0.2 | 0.40777 | V | ss_cold temp=0 | 0.40777 | 0.72922 | met on the schematic |
+| Test mode, input shorted to a 0.2 V or 0.6 V common mode: bitstream mean, same window, transistor level | at least -0.012, at most 0.012 | 0.0078125 | FS | tt vcm=0.2 | 0 | 0.0078125 | met on the schematic |
+| SNDR at -6 dBFS in 1 kHz, real-number model with the corner's block parameters | at least 82 | 84.886 | dB | ff_hot | 84.886 | 85.481 | met on the schematic |
+| Model against transistors: difference of bitstream means at 0.25 FS, same window | at most 0.01 | 0.0078125 | FS | tt | 0.0078125 | 0.0078125 | met on the schematic |
+| Power drawn from the supply and the references while converting, typical corner | at most 650 | 232.36 | uW | tt | 232.36 | 232.36 | met on the schematic |
+| In-band input noise, stretch | at most 8 | 10.548 | uV | ff_hot temp=125 | 9.5042 | 10.548 | missed on the schematic (stretch) |
+| SNDR at -6 dBFS, stretch | at least 86 | 84.886 | dB | ff_hot | 84.886 | 85.481 | missed on the schematic (stretch) |
+| OTA1 DC gain at +-0.2 V per side of differential output (R12), the lower of the two | at least 55 | 48.687 | dB | ss_cold temp=125 | 48.687 | 83.828 | missed on the schematic |
+| OTA1 tail device Vsd with the inputs at VCMI (R2) | at least 0.2 | 0.40784 | V | ss_cold temp=0 | 0.40784 | 0.72933 | met on the schematic |
 | The OTA benches hold OTA1's input common mode at VCMI, never at VOCM (R2) | at least 0.19, at most 0.21 | 0.2 | V | tt | 0.2 | 0.2 | met on the schematic |
-| OTA1 supply current | at most 150 | 136.09 | uA | tt | 136.09 | 136.09 | met on the schematic |
-| OTA1 folding sink current over tail current (C4) | at least 1.2 | 1.2601 |  | ff_hot temp=0 | 1.2601 | 1.2673 | met on the schematic |
-| OTA1 settling error 400 ns into phase 2, full-scale step with the input's and the DAC's charge adding (C4) | at most 0.0001 | 9.1966e-05 |  | ss_cold | 1.9989e-06 | 9.1966e-05 | met on the schematic |
-| OTA1 DC gain at zero output, fast process at 1.08 V and 125 C | at least 55 | 72.116 | dB | ff_hot vdd=1.08 | 72.116 | 72.116 | met on the schematic |
-| OTA1 DC gain at +-0.2 V per side, fast process at 1.08 V and 125 C | at least 55 | 46.752 | dB | ff_hot vdd=1.08 | 46.752 | 46.752 | missed on the schematic |
+| OTA1 supply current | at most 150 | 136.12 | uA | tt | 136.12 | 136.12 | met on the schematic |
+| OTA1 folding sink current over tail current (C4) | at least 1.2 | 1.2611 |  | ff_hot temp=0 | 1.2611 | 1.2681 | met on the schematic |
+| OTA1 settling error 400 ns into phase 2, full-scale step with the input's and the DAC's charge adding (C4) | at most 0.0001 | 9.1962e-05 |  | ss_cold | 1.1993e-06 | 9.1962e-05 | met on the schematic |
+| OTA1 DC gain at zero output, fast process at 1.08 V and 125 C | at least 55 | 71.925 | dB | ff_hot vdd=1.08 | 71.925 | 71.925 | met on the schematic |
+| OTA1 DC gain at +-0.2 V per side, fast process at 1.08 V and 125 C | at least 55 | 46.568 | dB | ff_hot vdd=1.08 | 46.568 | 46.568 | missed on the schematic |
 | Bitstream mean at 0.25 FS, fast process at 1.08 V and 125 C, transistor level | at least 0.23, at most 0.27 | 0.24219 | FS | ff_hot vdd=1.08 | 0.24219 | 0.24219 | met on the schematic |
-| 1/f noise of one input pair device, 1 Hz-1 kHz, gate-referred (R11 budget 2.8 uV) | at most 2.8 | 2.2452 | uV | ss_cold temp=125 | 2.1186 | 2.2452 | met on the schematic |
-| 1/f noise of one nMOS folding sink, referred to OTA1's input (R11 budget 2.2 uV) | at most 2.2 | 1.6275 | uV | ss_cold temp=125 | 1.4499 | 1.6275 | met on the schematic |
-| 1/f noise of one pMOS load, referred to OTA1's input (R11 budget 1.4 uV) | at most 1.4 | 1.1253 | uV | ss_cold temp=125 | 1.0464 | 1.1253 | met on the schematic |
-| Noise bench self-check: a known source at OTA1's input comes back through the referral and integration (R1) | at least 0.95, at most 1.05 | 1 |  | tt temp=125 | 1 | 1 | met on the schematic |
+| 1/f noise of one input pair device, 1 Hz-1 kHz, gate-referred (R11 budget 2.8 uV) | at most 2.8 | 2.2442 | uV | ss_cold temp=125 | 2.1176 | 2.2442 | met on the schematic |
+| 1/f noise of one nMOS folding sink, referred to OTA1's input (R11 budget 2.2 uV) | at most 2.2 | 1.6268 | uV | ss_cold temp=125 | 1.4493 | 1.6268 | met on the schematic |
+| 1/f noise of one pMOS load, referred to OTA1's input (R11 budget 1.4 uV) | at most 1.4 | 1.1263 | uV | ss_cold temp=125 | 1.0473 | 1.1263 | met on the schematic |
+| Noise bench self-check: a known source at OTA1's input comes back through the referral and integration (R1) | at least 0.95, at most 1.05 | 1 |  | ff_hot temp=125 | 1 | 1 | met on the schematic |
 | IB1 (OTA1's bias) over corners and 0-125 C: the range the OTAs are sized for | at least 5, at most 30 | 7.222 | uA | ss_cold temp=0 | 7.222 | 18.163 | met on the schematic |
 | Bias cell supply current, outputs included | at most 40 | 24.859 | uA | tt | 24.859 | 24.859 | met on the schematic |
 | IB1 after a 1 us VDD ramp | at least 5, at most 30 | 7.2243 | uA | ss_cold | 7.2243 | 18.179 | met on the schematic |
@@ -80,24 +86,37 @@ reads 0 in all six runs.
 | Wrong decisions at +-1 mV and +-200 mV, and Q = 0 while RSTN is low | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Comparator decision time at 1 mV overdrive | at most 10 | 4.456 | ns | ss_cold | 1.013 | 4.456 | met on the schematic |
 | DAC selects high only with P2D and the right D (R7), checked on the comparator bench | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Least time from P2D's fall to the next edge of D | at least 1 | 7.277 | ns | tt | 7.277 | 9.401 | met on the schematic |
-| DAC selects while P2D is low | at least -0.1, at most 0.1 | 0.0026 | V | ss_cold | 0.0021 | 0.0026 | met on the schematic |
-| Lowest Cr top plate (summing node) of either integrator: within the rails | at least -0.1 | -0.129 | V | ff_hot | -0.129 | -0.0504 | missed on the schematic |
-| Highest Cr top plate of either integrator: within the lowest supply | at most 1.08 | 0.557 | V | ff_hot | 0.5422 | 0.557 | met on the schematic |
+| Least time from P2D's fall to the next edge of D | at least 1 | 7.279 | ns | tt | 7.279 | 9.404 | met on the schematic |
+| DAC selects while P2D is low | at least -0.1, at most 0.1 | 0.0019 | V | ff_hot | 0.001 | 0.0019 | met on the schematic |
+| Lowest Cr top plate (summing node) of either integrator: within the rails | at least -0.1 | -0.0703 | V | ff_hot | -0.0703 | -0.0494 | met on the schematic |
+| Highest Cr top plate of either integrator: within the lowest supply | at most 1.08 | 0.5313 | V | ss_cold | 0.4804 | 0.5313 | met on the schematic |
 | Reset released only in phase 2, no strobe while it holds, Q = 0 until the first strobe (C2) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| BS changes within 40 ns after CLK rises (pin table) | at most 40 | 14.56 | ns | ss_cold | 11.103 | 14.56 | met on the schematic |
-| OTA1 output CM against VOCM, phase ends from release to cycle 8 | at most 30 | 26.067 | mV | ff_hot | 17.722 | 26.067 | met on the schematic |
-| OTA2 output CM against VOCM, phase ends from release to cycle 8 | at most 30 | 26.368 | mV | ff_hot | 21.501 | 26.368 | met on the schematic |
-| OTA1 output CM against VOCM from release to cycle 8, each of 10 mismatch samples | at most 30 | 22.885 | mV | tt sample 1 | 14.061 | 22.885 | met on the schematic |
-| OTA2 output CM against VOCM from release to cycle 8, each of 10 mismatch samples | at most 30 | 23.92 | mV | tt sample 5 | 19.602 | 23.92 | met on the schematic |
+| BS changes within 40 ns after CLK rises (pin table) | at most 40 | 14.563 | ns | ss_cold | 11.104 | 14.563 | met on the schematic |
+| OTA1 output CM against VOCM, phase ends from release to cycle 8 | at most 30 | 23.827 | mV | ff_hot | 4.1094 | 23.827 | met on the schematic |
+| OTA2 output CM against VOCM, phase ends from release to cycle 8 | at most 30 | 26.364 | mV | ff_hot | 21.5 | 26.364 | met on the schematic |
+| OTA1 output CM against VOCM from release to cycle 8, each of 10 mismatch samples | at most 30 | 8.1426 | mV | tt sample 1 | 1.8631 | 8.1426 | met on the schematic |
+| OTA2 output CM against VOCM from release to cycle 8, each of 10 mismatch samples | at most 30 | 23.918 | mV | tt sample 5 | 19.596 | 23.918 | met on the schematic |
 | Bitstream mean at 0.25 FS at the typical corner | at least 0.23, at most 0.27 | 0.24219 | FS | tt | 0.24219 | 0.24219 | met on the schematic |
-| OTA2's input CM against VCMI at the end of the 297-cycle run (issue 4, case 1) | at least -30, at most 30 | -17.633 | mV | ff_hot | -17.633 | 2.9448 | met on the schematic |
+| OTA2's input CM against VCMI at the end of the 297-cycle run (issue 4, case 1) | at least -30, at most 30 | -19.936 | mV | ff_hot | -19.936 | 1.0965 | met on the schematic |
 | Noise referral: integ1 transient with a known +-1 mV source at OTA1's INN gate against the noise bench's (Cs + Cr + Cp_S)/(2 Cs) (C5) | at least 0.98, at most 1.02 | 1.0035 |  | ff_hot temp=125 | 1.001 | 1.0035 | met on the schematic |
-| First integrator's input offset in test mode, sigma, switches and charge injection included (architecture's OTA1 budget 0.8 mV) | at most 800 | 190.2 | uV | tt, sigma of 20 samples | 190.2 | 190.2 | met on the schematic |
+| First integrator's input offset in test mode, sigma, switches and charge injection included (architecture's OTA1 budget 0.8 mV) | at most 800 | 223.86 | uV | tt, sigma of 20 samples | 223.86 | 223.86 | met on the schematic |
 | Comparator input offset, sigma, mean of the up and down trip points (architecture 10 mV) | at most 10 | 7.5074 | mV | tt, sigma of 50 samples | 7.5074 | 7.5074 | met on the schematic |
-| AP and AN against VTST at a phase-1 end in test mode, the larger magnitude (C6) | at most 1 | 0.0015198 | mV | ff_hot vcm=0.2 | 2.93e-06 | 0.0015198 | met on the schematic |
-| Newton iterations a simulated cycle, mod_dc (297 cycles) | at most 1500 | 3892.3 |  | tt | 3733.6 | 3892.3 | missed on the schematic |
-| Newton iterations a simulated cycle, testmode (297 cycles) | at most 1500 | 3891.3 |  | tt vcm=0.2 | 3752.4 | 3891.3 | missed on the schematic |
+| AP and AN against VTST at a phase-1 end in test mode, the larger magnitude (C6) | at most 1 | 0.0015199 | mV | ff_hot vcm=0.2 | 2.93e-06 | 0.0015199 | met on the schematic |
+| Newton iterations a simulated cycle, mod_dc (297 cycles) | at most 1500 | 3866.5 |  | tt | 3699 | 3866.5 | missed on the schematic |
+| Newton iterations a simulated cycle, testmode (297 cycles) | at most 1500 | 3880.8 |  | tt vcm=0.2 | 3735.8 | 3880.8 | missed on the schematic |
+| sinc3 bench failures against the convolution reference (words, valid, strobe; full-scale, 0.25 FS, TM change and reset cases) (R5) | at most 0 | 0 |  | tt | 0 | 0 | met |
+| sinc3 bench cases run to their end: all-ones, all-zeros, random, 0.25 FS, TM change, reset mid-word | at least 6, at most 6 | 6 |  | tt | 6 | 6 | met |
+| sinc3 word for an all-ones bitstream: +2^24, which a 25-bit word would wrap (second review, case 3) | at least 1.677722e+07, at most 1.677722e+07 | 1.6777e+07 |  | tt | 1.6777e+07 | 1.6777e+07 | met |
+| sinc3 word for an all-zeros bitstream: -2^24 | at least -1.677722e+07, at most -1.677722e+07 | -1.6777e+07 |  | tt | -1.6777e+07 | -1.6777e+07 | met |
+| sinc3 after ORFS on ihp-sg13g2: worst setup slack, CLK at 512 kHz (flow/sinc3.sdc) | at least 0 | 584.98 | ns | tt | 584.98 | 584.98 | met |
+| sinc3 after ORFS on ihp-sg13g2: worst hold slack | at least 0 | 0.091518 | ns | tt | 0.091518 | 0.091518 | met |
+| sinc3 after ORFS: the detailed router's DRC violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| sinc3 after ORFS: the flow's KLayout DRC (platform deck sg13g2_minimal.lydrc) on the final GDS | at most 0 | 11 |  | tt | 11 | 11 | missed |
+| INN-side (XM2) threshold shift after ten years in the first integrator's test-mode operating point: 50.0 mV within 0.5 % (R10) | at least 49.75, at most 50.25 | 49.992 | mV | tt temp=125 vdd=1.32 | 49.992 | 49.992 | met on the schematic |
+| INP-side (XM1) threshold shift after ten years in the same operating point: 55.0 mV within 0.5 % (R10) | at least 54.725, at most 55.275 | 54.991 | mV | tt temp=125 vdd=1.32 | 54.991 | 54.991 | met on the schematic |
+| Larger element output at zero stress time, both elements in the integrator (R9) | at most 1 | 4.7737e-11 | uV | tt temp=125 vdd=1.32 | 4.7737e-11 | 4.7737e-11 | met on the schematic |
+| Largest element output over device-side Vsg from 0 to -0.6 V at ten years, one element before a pair-sized pMOS (R9) | at most 1 | 0 | uV | tt temp=125 vdd=1.32 | 0 | 0 | met on the schematic |
+| First integrator's test-mode offset change after ten years, transistor run against aging/stress_table.csv's row at 1.32 V, 125 C | at least 0.8, at most 1.2 | 1.0186 |  | tt temp=125 vdd=1.32 | 1.0186 | 1.0186 | met on the schematic |
 
 ## Commands
 
@@ -180,53 +199,52 @@ on OPEN and fails on SIGNOFF FAIL or ERROR.
 
 ## Cost (review R13, C1)
 
-Measured in the sign-off run above (commit caaf7e6, `.ci/run` in a fresh clone, 8 cores). A run's
+Measured in the sign-off run above (commit 6d80a27, `.ci/run` in a fresh clone, 8 cores). A run's
 iterations and timepoints a cycle are ngspice's own counts (`rusage`, over every segment or
 attempt the run made, divided by the cycles simulated, reset included; the figures
 `iter_per_cycle` and `points_per_cycle`); its minutes are the sum of ngspice's "Total elapsed time"
-over its segments or its one log, one thread, with up to ten runs side by side (and a `make
-modulator` run from another clone for the first 52 minutes), so the seconds a cycle are higher
-than the 6-7 of a less loaded machine (sign-off run of 43744d1); the whole CI's from
-`/usr/bin/time -v bash .ci/run`.
+over its segments or its one log, one thread, with up to eight runs side by side; the whole CI's
+from `/usr/bin/time -v bash .ci/run`. The decimator's flow took about 2.5 minutes on 2 cores
+(147 s wall, 224 s CPU in a `signoff sim` run of bb5f57b).
 
 | run | segments or attempts | Newton iterations a cycle | accepted timepoints a cycle | seconds a cycle | minutes |
 |---|---|---|---|---|---|
-| mod_dc at ff_hot | 1 segment | 3,734 | 763 | 9.9 | 49.0 |
-| mod_dc at ff_hot_vdd_1.08 | 1 segment | 3,593 | 720 | 6.9 | 33.9 |
-| mod_dc at ss_cold | 1 segment | 3,804 | 755 | 9.9 | 49.1 |
-| mod_dc at tt | 1 segment | 3,892 | 778 | 10.2 | 50.6 |
-| testmode at ff_hot_vcm_0.2 | 1 segment | 3,781 | 772 | 10.0 | 49.6 |
-| testmode at ff_hot_vcm_0.6 | 1 segment | 3,752 | 762 | 7.1 | 35.3 |
-| testmode at ss_cold_vcm_0.2 | 1 segment | 3,858 | 764 | 10.3 | 51.1 |
-| testmode at ss_cold_vcm_0.6 | 2 segments | 3,890 | 765 | 10.1 | 49.8 |
-| testmode at tt_vcm_0.2 | 1 segment | 3,891 | 785 | 10.2 | 50.5 |
-| testmode at tt_vcm_0.6 | 1 segment | 3,846 | 775 | 10.2 | 50.5 |
-| cm_release at ff_hot | 1 attempt | 3,522 | 721 | 8.0 | 2.3 |
-| cm_release at ss_cold | 1 attempt | 3,613 | 725 | 8.5 | 2.4 |
-| cm_release at tt | 1 attempt | 3,639 | 735 | 7.9 | 2.2 |
-| dac_order at ff_hot | 1 attempt | 3,547 | 722 | 7.7 | 3.2 |
-| dac_order at ss_cold | 1 attempt | 3,651 | 730 | 8.2 | 3.4 |
-| dac_order at tt | 1 attempt | 3,676 | 740 | 7.6 | 3.2 |
-| cm_release, 10 mismatch samples at tt | 1 attempt each | 3,596-3,631 | | | 21.8 in all |
-| whole CI (`bash .ci/run`) | | | | | 89.7 elapsed; 493 CPU-minutes (29,519 s user + 82 s system) |
+| mod_dc at ff_hot | 1 segment | 3,699 | 757 | 7.5 | 37.2 |
+| mod_dc at ff_hot_vdd_1.08 | 1 segment | 3,557 | 713 | 6.7 | 33.0 |
+| mod_dc at ss_cold | 1 segment | 3,780 | 749 | 7.8 | 38.5 |
+| mod_dc at tt | 1 segment | 3,866 | 773 | 7.8 | 38.8 |
+| testmode at ff_hot_vcm_0.2 | 1 segment | 3,777 | 768 | 7.6 | 37.6 |
+| testmode at ff_hot_vcm_0.6 | 1 segment | 3,736 | 758 | 7.0 | 34.8 |
+| testmode at ss_cold_vcm_0.2 | 1 segment | 3,831 | 761 | 7.9 | 39.0 |
+| testmode at ss_cold_vcm_0.6 | 1 segment | 3,773 | 749 | 7.6 | 37.6 |
+| testmode at tt_vcm_0.2 | 1 segment | 3,881 | 785 | 7.7 | 38.3 |
+| testmode at tt_vcm_0.6 | 1 segment | 3,832 | 769 | 7.9 | 39.1 |
+| model (transistor run) at ff_hot | 1 segment | 3,699 | 757 | 7.0 | 34.7 |
+| model (transistor run) at ss_cold | 1 segment | 3,780 | 749 | 7.1 | 35.1 |
+| model (transistor run) at tt | 1 segment | 3,866 | 773 | 7.2 | 35.6 |
+| cm_release at ff_hot | 1 attempt | 3,478 | 716 | 6.3 | 1.8 |
+| cm_release at ss_cold | 1 attempt | 3,564 | 718 | 6.9 | 1.9 |
+| cm_release at tt | 1 attempt | 3,595 | 729 | 6.8 | 1.9 |
+| dac_order at ff_hot | 1 attempt | 3,516 | 717 | 6.4 | 2.7 |
+| dac_order at ss_cold | 1 attempt | 3,630 | 725 | 6.5 | 2.7 |
+| dac_order at tt | 1 attempt | 3,650 | 733 | 6.4 | 2.7 |
+| cm_release, 10 mismatch samples at tt | 1 attempt each | 3,556-3,653 | | | 19.9 in all |
+| whole CI (`bash .ci/run`) | | | | | 81.3 elapsed; 565 CPU-minutes (33,787 s user + 113 s system) |
 
 Both are over their bounds: review C1's 1,500 iterations a cycle (rows `mod_dc_iter`,
 `testmode_iter`) and review R13's 200 CPU-minutes (`ci-cost`); all three stand on
-`signoff/pending`. The long runs now go on from a checkpoint where they stop instead of starting
-again from t = 0, which took away the whole second runs (53 minutes for testmode at tt, 0.6 V in
-the run of 43744d1), and a run now fails only where it stops at every level of its ladder from one
-checkpoint; but every cheaper setting
-tried in segments moved some bitstream mean by more than 2/256 (docs/notes/transient-cost.md, with
-the bisection, what was ruled out and the runs), so the decks keep signoff's settings. On a 2-core
-machine this CI would take over 120 minutes.
-
-`make modulator` (tt) from a fresh clone of caaf7e6, beside that CI run: mean +0.2500 (schematic
-cells), 232.3 uW, 3,855 iterations a cycle, one segment, 3,103 s. `make testmode` was started from
-the same clone and stopped by hand to leave the cores to CI; its last fresh-clone run is the one
-of 133ac29.
+`signoff/pending`. The long runs go on from a checkpoint where they stop instead of starting again
+from t = 0, but every cheaper setting tried in segments moved some bitstream mean by more than
+2/256 (docs/notes/transient-cost.md, with the bisection, what was ruled out and the runs), so the
+decks keep signoff's settings. The model bench adds three such runs (its match, review R6), which
+signoff ran after the first eight long runs had ended. On a 2-core machine this CI would take over
+120 minutes.
 
 ## Documents
 
+- `docs/datasheet.md`: what the IP is, its pins, the results of the sign-off run of 6d80a27 and
+  its plots (`docs/plot-*.png`, drawn by `docs/plots/plots.py` from `docs/plots/data/`, each naming
+  its run).
 - `docs/review.md`: each finding of the design review (R1-R13), each case of issue 4 and each
   finding of the first circuit's review (C1-C7), with the test, run or row that shows it.
 - `docs/layout-integ1.png`: caps1 (top left), cmfb1 (top right) and ota1 (below) as `layout/integ1.py` draws them.

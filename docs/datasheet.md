@@ -30,7 +30,128 @@ temperature into offset drift over life.
 | RSTN | 0/VDD | 0 clears the integrators; released on CLK's fall, at least 8 cycles low |
 | BS | 0/VDD | bitstream |
 
-RESULTS
+## Results
+
+All figures below come from one sign-off run unless a line says otherwise: `bash .ci/run` in a
+fresh clone of commit 6d80a27 on 2026-12-24 (8 cores, exit 0, 1:21:20, 565 CPU-minutes), which
+ended **SIGNOFF OPEN** (not signed off): every failing row is on `signoff/pending`; SIGNOFF PASS for
+the drawn blocks caps1, cmfb1 and ota1 (drc, lvs, pex and their own rows); 6 of 6 planted faults
+caught. caps1, cmfb1 and ota1 are simulated from their extraction (capacitance only); the other
+cells from their schematics.
+
+### Headline figures
+
+| | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|
+| Input noise, 1 Hz-1 kHz, 125 C (uV rms) | 9.89 | 9.50 | 10.55 | 12 (stretch 8) |
+| OTA1 DC gain at zero output, lowest of 0/27/125 C (dB) | 78.1 | 76.4 | 78.8 | 55 |
+| Bitstream mean at 0.25 FS (FS) | 0.242 | 0.242 | 0.242 | 0.23-0.27 |
+| Test-mode mean, VTST 0.2 / 0.6 V (FS) | 0.0078 / 0 | 0.0078 / 0 | 0 / 0 | +-0.012 |
+| Test-mode reading through the decimator, VTST 0.2 / 0.6 V (uV) | 3906 / 0 | 3906 / 0 | 0 / 0 | |
+| SNDR at -6 dBFS, model (dB) | 85.48 | 85.43 | 84.89 | 82 (stretch 86) |
+| Model against transistors at 0.25 FS (FS) | 0.0078 | 0.0078 | 0.0078 | 0.01 |
+| Power while converting 0.25 FS (uW) | 232.4 | | | 650 (tt) |
+
+The test-mode reading is the production tester's: the 256 bits of cycles 33-288 through
+`rtl/sinc3.sv` (`rtl/tester_read.py`, printed by the testmode bench as `tester_offset_uv`). A
+transistor run is 288 cycles long, shorter than the 768 bits of sinc3's first valid word, so the
+window is repeated; its resolution is then one bit of 256, 2/256 FS = 3.9 mV. The modulator's
+offset proper, from the first integrator's test-mode bench with mismatch: sigma 224 uV over 20
+samples (row `integ1_offset`); OTA1's own offset sigma 0.237 mV over 50 samples.
+
+Model parameters at each corner (printed by the model bench): OTA1 slew rate 344 / 235 / 349
+V/us, settling time constant 29.3 / 43.0 / 33.1 ns, gain at zero output 84.0 / 83.1 / 78.8 dB
+(27 C at tt, the corner's temperature elsewhere), input noise 9.89 / 9.50 / 10.55 uV, summing-node
+parasitic 87 fF, at tt / ss_cold / ff_hot.
+
+Aging (tt, 1.32 V, 125 C, ten years): INN-side shift 49.99 mV and INP-side 54.99 mV against the
+anchor's 50.0 and 55.0; zero shift at zero stress; the stress table's worst point against a
+transistor run: ratio 1.019 (limit 0.8-1.2).
+
+Decimator: 0 failures in 6 of 6 cases, all-ones +16777216 and all-zeros -16777216 (26-bit words).
+Its ORFS flow on ihp-sg13g2 (2,250 cells, typical Liberty): setup slack 585.0 ns, hold slack 0.092
+ns, router DRC 0; the flow's KLayout DRC reports 11 chip-level density items (unmet, on
+`signoff/pending`).
+
+Not met, and why (each on `signoff/pending` with its reason): `tetdrift:spec:flow_klayout_drc`, `tetdrift:spec:ota1_gain_swing`, `tetdrift:spec:ota1_swing_ff_lowv`, `tetdrift:spec:mod_dc_iter`, `tetdrift:spec:testmode_iter`, `ci-cost`. The stretch rows (noise 8 uV,
+SNDR 86 dB) are missed: noise 9.5-10.5 uV sets SNDR at about 85 dB.
+
+### Every row
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| In-band input noise, 1 Hz to 1 kHz, rms, at 125 C: .noise of the extracted first OTA in its integrating-phase network plus switch kT/C | at most 12 | 10.548 | uV | ff_hot temp=125 | 9.5042 | 10.548 | met on the schematic |
+| First OTA DC gain at zero differential output, extracted | at least 55 | 76.366 | dB | ss_cold temp=125 | 76.366 | 85.933 | met on the schematic |
+| First OTA input offset, sigma, untrimmed, fixed-seed mismatch | at most 1.5 | 0.23659 | mV | tt, sigma of 50 samples | 0.23659 | 0.23659 | met on the schematic |
+| Bitstream mean with a 0.25 FS DC input, 256 cycles after 32 cycles of settling, transistor level | at least 0.23, at most 0.27 | 0.24219 | FS | tt | 0.24219 | 0.24219 | met on the schematic |
+| Test mode, input shorted to a 0.2 V or 0.6 V common mode: bitstream mean, same window, transistor level | at least -0.012, at most 0.012 | 0.0078125 | FS | tt vcm=0.2 | 0 | 0.0078125 | met on the schematic |
+| SNDR at -6 dBFS in 1 kHz, real-number model with the corner's block parameters | at least 82 | 84.886 | dB | ff_hot | 84.886 | 85.481 | met on the schematic |
+| Model against transistors: difference of bitstream means at 0.25 FS, same window | at most 0.01 | 0.0078125 | FS | tt | 0.0078125 | 0.0078125 | met on the schematic |
+| Power drawn from the supply and the references while converting, typical corner | at most 650 | 232.36 | uW | tt | 232.36 | 232.36 | met on the schematic |
+| In-band input noise, stretch | at most 8 | 10.548 | uV | ff_hot temp=125 | 9.5042 | 10.548 | missed on the schematic (stretch) |
+| SNDR at -6 dBFS, stretch | at least 86 | 84.886 | dB | ff_hot | 84.886 | 85.481 | missed on the schematic (stretch) |
+| OTA1 DC gain at +-0.2 V per side of differential output (R12), the lower of the two | at least 55 | 48.687 | dB | ss_cold temp=125 | 48.687 | 83.828 | missed on the schematic |
+| OTA1 tail device Vsd with the inputs at VCMI (R2) | at least 0.2 | 0.40784 | V | ss_cold temp=0 | 0.40784 | 0.72933 | met on the schematic |
+| The OTA benches hold OTA1's input common mode at VCMI, never at VOCM (R2) | at least 0.19, at most 0.21 | 0.2 | V | tt | 0.2 | 0.2 | met on the schematic |
+| OTA1 supply current | at most 150 | 136.12 | uA | tt | 136.12 | 136.12 | met on the schematic |
+| OTA1 folding sink current over tail current (C4) | at least 1.2 | 1.2611 |  | ff_hot temp=0 | 1.2611 | 1.2681 | met on the schematic |
+| OTA1 settling error 400 ns into phase 2, full-scale step with the input's and the DAC's charge adding (C4) | at most 0.0001 | 9.1962e-05 |  | ss_cold | 1.1993e-06 | 9.1962e-05 | met on the schematic |
+| OTA1 DC gain at zero output, fast process at 1.08 V and 125 C | at least 55 | 71.925 | dB | ff_hot vdd=1.08 | 71.925 | 71.925 | met on the schematic |
+| OTA1 DC gain at +-0.2 V per side, fast process at 1.08 V and 125 C | at least 55 | 46.568 | dB | ff_hot vdd=1.08 | 46.568 | 46.568 | missed on the schematic |
+| Bitstream mean at 0.25 FS, fast process at 1.08 V and 125 C, transistor level | at least 0.23, at most 0.27 | 0.24219 | FS | ff_hot vdd=1.08 | 0.24219 | 0.24219 | met on the schematic |
+| 1/f noise of one input pair device, 1 Hz-1 kHz, gate-referred (R11 budget 2.8 uV) | at most 2.8 | 2.2442 | uV | ss_cold temp=125 | 2.1176 | 2.2442 | met on the schematic |
+| 1/f noise of one nMOS folding sink, referred to OTA1's input (R11 budget 2.2 uV) | at most 2.2 | 1.6268 | uV | ss_cold temp=125 | 1.4493 | 1.6268 | met on the schematic |
+| 1/f noise of one pMOS load, referred to OTA1's input (R11 budget 1.4 uV) | at most 1.4 | 1.1263 | uV | ss_cold temp=125 | 1.0473 | 1.1263 | met on the schematic |
+| Noise bench self-check: a known source at OTA1's input comes back through the referral and integration (R1) | at least 0.95, at most 1.05 | 1 |  | ff_hot temp=125 | 1 | 1 | met on the schematic |
+| IB1 (OTA1's bias) over corners and 0-125 C: the range the OTAs are sized for | at least 5, at most 30 | 7.222 | uA | ss_cold temp=0 | 7.222 | 18.163 | met on the schematic |
+| Bias cell supply current, outputs included | at most 40 | 24.859 | uA | tt | 24.859 | 24.859 | met on the schematic |
+| IB1 after a 1 us VDD ramp | at least 5, at most 30 | 7.2243 | uA | ss_cold | 7.2243 | 18.179 | met on the schematic |
+| IB1 after a 10 ms VDD ramp | at least 5, at most 30 | 7.2243 | uA | ss_cold | 7.2243 | 18.179 | met on the schematic |
+| IB1 after the core is held at zero current through the ramp and released | at least 5, at most 30 | 7.2243 | uA | ss_cold | 7.2243 | 18.179 | met on the schematic |
+| Non-overlap gap, P1D to P2 and P2D to P1 (and complements), least | at least 3 | 5.932 | ns | tt | 5.932 | 6.827 | met on the schematic |
+| Non-overlap gap, largest | at most 20 | 7.274 | ns | ss_cold | 6.266 | 7.274 | met on the schematic |
+| Spare time between P below 10 % of VDD and PD leaving 90 % (bottom-plate sampling) | at least 1 | 2.567 | ns | tt | 2.567 | 2.956 | met on the schematic |
+| Clock edges, 10-90 %, into the real tg loads plus wiring (C7) | at most 2 | 0.988 | ns | ss_cold | 0.595 | 0.988 | met on the schematic |
+| Wrong decisions at +-1 mV and +-200 mV, and Q = 0 while RSTN is low | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Comparator decision time at 1 mV overdrive | at most 10 | 4.456 | ns | ss_cold | 1.013 | 4.456 | met on the schematic |
+| DAC selects high only with P2D and the right D (R7), checked on the comparator bench | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Least time from P2D's fall to the next edge of D | at least 1 | 7.279 | ns | tt | 7.279 | 9.404 | met on the schematic |
+| DAC selects while P2D is low | at least -0.1, at most 0.1 | 0.0019 | V | ff_hot | 0.001 | 0.0019 | met on the schematic |
+| Lowest Cr top plate (summing node) of either integrator: within the rails | at least -0.1 | -0.0703 | V | ff_hot | -0.0703 | -0.0494 | met on the schematic |
+| Highest Cr top plate of either integrator: within the lowest supply | at most 1.08 | 0.5313 | V | ss_cold | 0.4804 | 0.5313 | met on the schematic |
+| Reset released only in phase 2, no strobe while it holds, Q = 0 until the first strobe (C2) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| BS changes within 40 ns after CLK rises (pin table) | at most 40 | 14.563 | ns | ss_cold | 11.104 | 14.563 | met on the schematic |
+| OTA1 output CM against VOCM, phase ends from release to cycle 8 | at most 30 | 23.827 | mV | ff_hot | 4.1094 | 23.827 | met on the schematic |
+| OTA2 output CM against VOCM, phase ends from release to cycle 8 | at most 30 | 26.364 | mV | ff_hot | 21.5 | 26.364 | met on the schematic |
+| OTA1 output CM against VOCM from release to cycle 8, each of 10 mismatch samples | at most 30 | 8.1426 | mV | tt sample 1 | 1.8631 | 8.1426 | met on the schematic |
+| OTA2 output CM against VOCM from release to cycle 8, each of 10 mismatch samples | at most 30 | 23.918 | mV | tt sample 5 | 19.596 | 23.918 | met on the schematic |
+| Bitstream mean at 0.25 FS at the typical corner | at least 0.23, at most 0.27 | 0.24219 | FS | tt | 0.24219 | 0.24219 | met on the schematic |
+| OTA2's input CM against VCMI at the end of the 297-cycle run (issue 4, case 1) | at least -30, at most 30 | -19.936 | mV | ff_hot | -19.936 | 1.0965 | met on the schematic |
+| Noise referral: integ1 transient with a known +-1 mV source at OTA1's INN gate against the noise bench's (Cs + Cr + Cp_S)/(2 Cs) (C5) | at least 0.98, at most 1.02 | 1.0035 |  | ff_hot temp=125 | 1.001 | 1.0035 | met on the schematic |
+| First integrator's input offset in test mode, sigma, switches and charge injection included (architecture's OTA1 budget 0.8 mV) | at most 800 | 223.86 | uV | tt, sigma of 20 samples | 223.86 | 223.86 | met on the schematic |
+| Comparator input offset, sigma, mean of the up and down trip points (architecture 10 mV) | at most 10 | 7.5074 | mV | tt, sigma of 50 samples | 7.5074 | 7.5074 | met on the schematic |
+| AP and AN against VTST at a phase-1 end in test mode, the larger magnitude (C6) | at most 1 | 0.0015199 | mV | ff_hot vcm=0.2 | 2.93e-06 | 0.0015199 | met on the schematic |
+| Newton iterations a simulated cycle, mod_dc (297 cycles) | at most 1500 | 3866.5 |  | tt | 3699 | 3866.5 | missed on the schematic |
+| Newton iterations a simulated cycle, testmode (297 cycles) | at most 1500 | 3880.8 |  | tt vcm=0.2 | 3735.8 | 3880.8 | missed on the schematic |
+| sinc3 bench failures against the convolution reference (words, valid, strobe; full-scale, 0.25 FS, TM change and reset cases) (R5) | at most 0 | 0 |  | tt | 0 | 0 | met |
+| sinc3 bench cases run to their end: all-ones, all-zeros, random, 0.25 FS, TM change, reset mid-word | at least 6, at most 6 | 6 |  | tt | 6 | 6 | met |
+| sinc3 word for an all-ones bitstream: +2^24, which a 25-bit word would wrap (second review, case 3) | at least 1.677722e+07, at most 1.677722e+07 | 1.6777e+07 |  | tt | 1.6777e+07 | 1.6777e+07 | met |
+| sinc3 word for an all-zeros bitstream: -2^24 | at least -1.677722e+07, at most -1.677722e+07 | -1.6777e+07 |  | tt | -1.6777e+07 | -1.6777e+07 | met |
+| sinc3 after ORFS on ihp-sg13g2: worst setup slack, CLK at 512 kHz (flow/sinc3.sdc) | at least 0 | 584.98 | ns | tt | 584.98 | 584.98 | met |
+| sinc3 after ORFS on ihp-sg13g2: worst hold slack | at least 0 | 0.091518 | ns | tt | 0.091518 | 0.091518 | met |
+| sinc3 after ORFS: the detailed router's DRC violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| sinc3 after ORFS: the flow's KLayout DRC (platform deck sg13g2_minimal.lydrc) on the final GDS | at most 0 | 11 |  | tt | 11 | 11 | missed |
+| INN-side (XM2) threshold shift after ten years in the first integrator's test-mode operating point: 50.0 mV within 0.5 % (R10) | at least 49.75, at most 50.25 | 49.992 | mV | tt temp=125 vdd=1.32 | 49.992 | 49.992 | met on the schematic |
+| INP-side (XM1) threshold shift after ten years in the same operating point: 55.0 mV within 0.5 % (R10) | at least 54.725, at most 55.275 | 54.991 | mV | tt temp=125 vdd=1.32 | 54.991 | 54.991 | met on the schematic |
+| Larger element output at zero stress time, both elements in the integrator (R9) | at most 1 | 4.7737e-11 | uV | tt temp=125 vdd=1.32 | 4.7737e-11 | 4.7737e-11 | met on the schematic |
+| Largest element output over device-side Vsg from 0 to -0.6 V at ten years, one element before a pair-sized pMOS (R9) | at most 1 | 0 | uV | tt temp=125 vdd=1.32 | 0 | 0 | met on the schematic |
+| First integrator's test-mode offset change after ten years, transistor run against aging/stress_table.csv's row at 1.32 V, 125 C | at least 0.8, at most 1.2 | 1.0186 |  | tt temp=125 vdd=1.32 | 1.0186 | 1.0186 | met on the schematic |
+
+### Cost
+
+Thirteen 297-cycle whole-modulator runs (mod_dc at four conditions, testmode at six, the model's
+match at three), 3,557-3,881 Newton iterations a cycle and 33-39 minutes each with up to eight side
+by side; the whole CI 565 CPU-minutes. The README's cost table lists each run.
 
 ## Plots
 
