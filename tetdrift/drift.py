@@ -31,19 +31,11 @@ class Point:
         self.flags = flags
 
 
-def step(shift_mv, k, n, dt_s):
-    """A device's shift after dt_s more seconds at rate k, starting from shift_mv: the equivalent
-    stress time at the new rate, plus dt_s."""
-    if k == 0 or dt_s == 0:
-        return shift_mv
-    t_eq = (shift_mv / k) ** (1 / n) if shift_mv > 0 else 0.0
-    return k * (t_eq + dt_s) ** n
-
-
 def work(k, n, dt_s):
-    """An interval's share of W = sum(K^(1/n) dt): S = W^n. Carrying the shift by equivalent time
-    adds exactly this at each interval (t_eq + dt at rate K is (W + K^(1/n) dt)^n), so the ten
-    years of a repeated profile are summed period by period, not interval by interval."""
+    """An interval's share of W = sum(K^(1/n) dt): S = W^n. Carrying the shift S = K t_eq^n by
+    equivalent time adds exactly this at each interval (K (t_eq + dt)^n = (W + K^(1/n) dt)^n), so
+    both the log's entries and the ten years of a repeated profile are sums of it (the latter
+    period by period, not interval by interval)."""
     return k ** (1 / n) * dt_s if k > 0 else 0.0
 
 
@@ -79,10 +71,12 @@ def run(table, entries):
     def dvos(sh):
         return table.gain * (sh["inp"] - sh["inn"]) * 1e3
 
+    w = {d: 0.0 for d in DEVICES}
     for (e, dt), (ks, flags) in zip(spans, cache):
         points.append(Point(e, e.time_s - t0, shifts, dvos(shifts), vos0, flags))
         for d in DEVICES:
-            shifts[d] = step(shifts[d], ks[d], table.n, dt)
+            w[d] += work(ks[d], table.n, dt)
+            shifts[d] = w[d] ** table.n
     # ten years: repeat the logged profile from the first entry's time on
     period = entries[-1].time_s - t0
     all_flags = []
