@@ -12,7 +12,13 @@
 *                low, and Q moving between the release and the first strobe after it.
 .param vdd=1.2 vin=0.4 vcm=0.4 tm=0 ncyc=16
 .include tetdrift_tb.inc
-* Integration settings and the step limit tmax: benches/tetdrift_tb.inc.
+* Settings: trtol 7 with a 20 ns step limit, tighter than the other whole-modulator decks'
+* (benches/tetdrift_tb.inc): the rows time edges of D, BS, RSTB and STB to the nanosecond and read
+* the summing nodes' lowest and highest points, which the coarser steps of trtol 40 place less
+* well (a scratch run at trtol 200 with 100 ns read top_min_v -0.176 V against -0.067 V and a D
+* edge inside P2D: docs/notes/transient-cost.md).
+.option trtol=7
+.param tmax=20n
 .tran 5n {tstop} 0 {tmax}
 .control
 set wr_singlescale

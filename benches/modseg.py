@@ -10,16 +10,22 @@ ngspice's wrnodev at checkpoints in the middle of phase 2 ((n + 1/4) T, n = 12, 
 when it stops the next segment starts from its last checkpoint (the checkpoint's .ic lines, the
 clock and RSTN in absolute time: benches/tetdrift_tb.inc's tck0). The ladder of settings:
 
-    level 0: the deck's own (benches/tetdrift_tb.inc: signoff's reltol 1e-4, trtol 7, 20 ns limit);
-    level 1: the same with a 10 ns limit;   level 2: reltol 3e-4, trtol 7, 50 ns.
+    level 0: the deck's own (benches/tetdrift_tb.inc: reltol 1e-4, trtol 40, 50 ns limit);
+    level 1: reltol 1e-4, trtol 7, 20 ns (the reference's);   level 2: the same with a 10 ns limit.
+Every level keeps reltol 1e-4: a rescue segment at reltol 3e-4 (the level 2 of the first ladder)
+started from a checkpoint left the comparator's latch in a wrong state at each of its pauses
+(docs/notes/transient-cost.md).
 
-A segment that stops after passing a checkpoint is followed by one at level 0 from there (a start
-from a checkpoint takes another path through the edges); one that stops before its first
-checkpoint by one a level higher from the same checkpoint. A segment above level 0 runs to the
-second checkpoint after its start and then hands back to level 0. The run fails when a segment
-stops at the last level, when ngspice reports any other error, or after 60 segments.
-With reference=True level 0 is signoff's reltol 1e-4 with 20 ns whatever the deck's settings
-are (the reference of the accuracy check); today they are the same.
+A segment that stops goes on from its last checkpoint at level 1 or, if it stopped before passing
+one, from its own start a level higher; every segment after the first stop runs to the end at the
+level it starts with. (A first version handed back to level 0 after two checkpoints; at trtol 40
+and looser, a level-0 segment started from a checkpoint left the comparator's SR latch in a wrong
+state at many of its later pauses, in runs of this deck outside signoff; the one reference run at
+trtol 7 that went on from checkpoints, five times, shows no such cycle:
+docs/notes/transient-cost.md.) The run fails when a segment stops at the last level, when ngspice
+reports any other error, or after 60 segments.
+With reference=True level 0 is reltol 1e-4, trtol 7 with 20 ns whatever the deck's settings are
+(the reference of the accuracy check).
 
 The figures are measured here from the segments' saved vectors joined end to end (each segment's
 points from its start up to the start of the next): the window is cycles 33-288 after release,
@@ -40,8 +46,8 @@ CHECK_FIRST, CHECK_EVERY = 12, 4          # checkpoints at (n + 1/4) T, n = 12, 
 NCYC = 288                                 # cycles after release in mod_dc.sp and testmode.sp
 TEND = (9 + NCYC) * T + 10e-9              # tetdrift_tb.inc's tend
 T0, T1 = 41 * T, 297 * T                   # the window: cycles 33-288 after release
-LADDER = [None, ("1e-4", "7", "10n"), ("3e-4", "7", "50n")]
-REFERENCE = [("1e-4", "7", "20n"), ("1e-4", "7", "10n"), ("3e-4", "7", "50n")]
+LADDER = [None, ("1e-4", "7", "20n"), ("1e-4", "7", "10n")]
+REFERENCE = [("1e-4", "7", "20n"), ("1e-4", "7", "10n"), ("1e-4", "7", "5n")]
 MAX_SEGMENTS = 60
 STOP = "Timestep too small"
 # ngspice lines that void a run (a stop is handled by the next segment, so it is not among them)
@@ -156,12 +162,7 @@ def run(deck, folder, head, params, env, reference=False, note=print):
         lines.append(f'.include "{ROOT / "benches" / (deck + ".sp")}"')
         if checkpoint:
             lines.append(f'.include "{checkpoint}"')
-        tseg = 1.0
-        if level > 0:
-            later = checkpoints_after(start)
-            next(later)
-            tseg = next(later)
-        lines.append(f".param tck0={start!r} tseg={tseg!r}")
+        lines.append(f".param tck0={start!r} tseg=1.0")
         if ladder[level]:
             reltol, trtol, tmax = ladder[level]
             lines += [f".option reltol={reltol} trtol={trtol}", f".param tmax={tmax}"]
@@ -197,7 +198,7 @@ def run(deck, folder, head, params, env, reference=False, note=print):
             continue
         pieces.append((start, stops[-1], data))
         checkpoint = checkpoint_file(where, start, stops[-1])
-        start, level = stops[-1], 0
+        start, level = stops[-1], max(level, 1)
     joined = join(pieces)
     cycles = TEND / T
     figures = {"iter_per_cycle": total["iterations"] / cycles, "points_per_cycle": total["accepted"] / cycles,

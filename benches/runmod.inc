@@ -4,8 +4,8 @@
 * blocks that measure (control blocks run in the order they stand).
 * A run that stops short of tstop ('Timestep too small': docs/notes/transient-cost.md) is run again
 * from the start with other settings, each of which takes another path through the clock edges:
-* the same tolerances with a 10 ns step limit, then reltol 3e-4 with a 50 ns limit (compared with
-* the first settings in the note's accuracy check). Every figure comes from the
+* trtol 7 with a 10 ns step limit, then trtol 7 with 5 ns; reltol stays 1e-4 (a looser reltol let
+* latches take wrong states: docs/notes/transient-cost.md). Every figure comes from the
 * last, complete attempt; `attempts` says which it was, and the cost counts (ngspice's, cumulative
 * over the attempts) include the stopped ones.
 * A run that no attempt completes leaves tlast short of tstop: its measures fail, and so its row.
@@ -14,15 +14,15 @@ run
 let attempts = 1
 let tlast = time[length(time)-1]
 if tlast lt tstopv - 1n
-  echo "attempt 1 stopped at $&tlast s; attempt 2: 10 ns step limit"
+  echo "attempt 1 stopped at $&tlast s; attempt 2: trtol 7, 10 ns step limit"
+  option trtol=7
   tran 5n $&tstopv 0 10n
   let attempts = 2
   let tlast = time[length(time)-1]
 end
 if tlast lt tstopv - 1n
-  echo "attempt 2 stopped at $&tlast s; attempt 3: reltol 3e-4, 50 ns step limit"
-  option reltol=3e-4
-  tran 5n $&tstopv 0 50n
+  echo "attempt 2 stopped at $&tlast s; attempt 3: trtol 7, 5 ns step limit"
+  tran 5n $&tstopv 0 5n
   let attempts = 3
   let tlast = time[length(time)-1]
 end

@@ -14,15 +14,19 @@
 .include ../ip/integ2.spice
 .include ../ip/tetdrift.spice
 .param tclk={1/512k} trel={9/512k}
-* Transient settings of every whole-modulator deck (docs/notes/transient-cost.md): signoff's own
-* (gear, reltol 1e-4, trtol 7) with a 20 ns step limit, about 3,800 iterations a cycle. The long
-* decks (mod_dc, testmode) run in segments through benches/modseg.py, which starts a segment again
-* from its last checkpoint where one stops; the short ones (cm_release, dac_order) run again from
-* the start (benches/runmod.inc). Cheaper settings tried in segments (reltol 1e-3 or 3e-4, trtol
-* 15 or 40, limits of 50 or 100 ns; reltol 1e-3 with trtol 7 and 20 ns) moved the bitstream
-* means by up to 14/256 (the note's table).
-.option reltol=1e-4 trtol=7
-.param tmax=20n
+* Transient settings of the whole-modulator decks (docs/notes/transient-cost.md): gear, signoff's
+* reltol 1e-4 (the header's), and a looser truncation-error bound, trtol 40 (ngspice's default 7),
+* with a 50 ns step limit: about 2,000 iterations a cycle against 3,300-3,900 at trtol 7 and 20 ns.
+* Accuracy against trtol 7 with 20 ns (the reference), 297 cycles of mod_dc at tt, ss_cold and ff_hot
+* and of testmode at tt: the note's table. Looser still (trtol 70, 100, 200) saves more but lets
+* the comparator's latch or the reset latch take wrong states at some edges (the note's table), and
+* so does reltol 3e-4. dac_order, whose rows time edges to the nanosecond and read the summing
+* nodes' peaks, keeps trtol 7 with 20 ns (benches/dac_order.sp). The long decks (mod_dc, testmode)
+* run in segments through benches/modseg.py, which starts a segment again from its last checkpoint
+* where one stops; the short ones (cm_release, dac_order) run again from the start
+* (benches/runmod.inc).
+.option reltol=1e-4 trtol=40
+.param tmax=50n
 * A segment of a long run starts at absolute time tck0 (0 for a whole run; benches/modseg.py sets
 * it for a segment that starts from a checkpoint) and ends at tseg or at the run's end, whichever
 * is first; tstop is the segment's length. The clock and RSTN below keep absolute time.

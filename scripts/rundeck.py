@@ -10,7 +10,7 @@ signoff. Each run has its own folder under build/make/ and one ngspice thread a 
     python3 scripts/rundeck.py testmode --vcm 0.2,0.4,0.6 --temp 125
     python3 scripts/rundeck.py modulator --corner ss --vdd 1.08 --temp 0 --res wcs --cap wcs --reference
 
---reference starts the segments at signoff's reltol 1e-4 with a 20 ns step limit instead of the
+--reference starts the segments at reltol 1e-4, trtol 7 with a 20 ns step limit instead of the
 decks' own settings (benches/tetdrift_tb.inc): the reference of the accuracy check
 (docs/notes/transient-cost.md). Each run prints its Newton iterations a cycle (ngspice's counts
 over every segment), its segments and its bits.
@@ -120,7 +120,7 @@ def main():
     parser.add_argument("--res", default="typ")
     parser.add_argument("--cap", default="typ")
     parser.add_argument("--vcm", default="0.2,0.4,0.6")
-    parser.add_argument("--reference", action="store_true", help="signoff's reltol 1e-4, 20 ns step limit")
+    parser.add_argument("--reference", action="store_true", help="reltol 1e-4, trtol 7, 20 ns step limit")
     args = parser.parse_args()
     try:
         process = choice("CORNER", args.corner, PROCESSES)

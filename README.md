@@ -122,7 +122,7 @@ step (0.0078 FS) at every corner.
 
 | command | what it does |
 |---|---|
-| `make modulator CORNER=tt VDD=1.2 TEMP=27` | runs the whole transistor-level modulator on the `mod_dc` deck (0.25 FS DC input, 8 reset cycles, 288 after release) at that condition and prints the bitstream mean over cycles 33-288, the power, the cost (Newton iterations and timepoints a cycle, and how many segments the run took), the elapsed time and the 256 bits. It runs in segments as signoff's runs do (`benches/modseg.py`: a segment that stops starts again from its last checkpoint). CORNER is any kit process (tt, ss, ff, sf, fs); passives are typical unless RES= or CAP= (typ, wcs, bcs) say otherwise. `python3 scripts/rundeck.py modulator ... --reference` starts at signoff's reltol 1e-4 with a 20 ns limit (the accuracy check's reference). |
+| `make modulator CORNER=tt VDD=1.2 TEMP=27` | runs the whole transistor-level modulator on the `mod_dc` deck (0.25 FS DC input, 8 reset cycles, 288 after release) at that condition and prints the bitstream mean over cycles 33-288, the power, the cost (Newton iterations and timepoints a cycle, and how many segments the run took), the elapsed time and the 256 bits. It runs in segments as signoff's runs do (`benches/modseg.py`: a segment that stops starts again from its last checkpoint). CORNER is any kit process (tt, ss, ff, sf, fs); passives are typical unless RES= or CAP= (typ, wcs, bcs) say otherwise. `python3 scripts/rundeck.py modulator ... --reference` starts at reltol 1e-4, trtol 7 with a 20 ns limit (the accuracy check's reference). |
 | `make testmode VCM=0.2,0.4,0.6 TEMP=125` | runs the `testmode` deck (TM = 1, VTST = each VCM, INP/INN held at +-0.0625 V) at each level side by side and prints each bitstream mean. CORNER and VDD are optional as above. |
 | `make stress-table` | writes `aging/stress_table.csv` (committed; generator `aging/stress_table.py`): at tt over VDD 1.08-1.32 V (5 points) and 0-125 C (6 points), the first integrator's test-mode offset deck with the aging element (`aging/bti.va`, compiled by OpenVAF) in series with each OTA1 input gate: each input device's Vsg and rate K (mV s^-0.16) and the offset change after ten years, with Vsg_ref in the header. Needs `make layout` first (the extracted ota1); two ngspice runs at a time; 286 s wall, 523 s of ngspice CPU in its first run. |
 | `make drift LOG=examples/field.csv` | the drift tool (`tetdrift/`, `python3 -m tetdrift LOG --table aging/stress_table.csv`): the production test's offset reading (the log's first entry) plus the log's supply and temperature, by equivalent stress time per device, into the offset at each entry and at ten years (the logged profile repeated), signed under the table's convention, with the bound abs(Vos0) + abs(dVos) and, where the log holds later readings, a fit of the drift's sign and scale. Out-of-grid, missing and malformed entries follow review R9: a flagged fill or extrapolation, or an error naming the line (exit 2). Its output on the example log is below. |

@@ -152,6 +152,87 @@ Attempts on the cost (each recorded above or in the tables):
    1,540-2,560 iterations a cycle, but every cheaper setting moved some bitstream mean by more
    than 2/256.
 
+## Attempt 5: the clock generator and trtol (issue 6, third session)
+
+### Where the timepoints and iterations went
+Scratch runs of the cm_release-length deck (17 cycles, tt, the cells of commit 5b97c23 with the
+drawn caps1, cmfb1 and ota1 extracted, one ngspice thread, outside signoff). "Ideal phases" replaces
+clkgen by bench-side pulse sources with its timing and 0.8 ns edges; "ideal pre-drivers" keeps
+clkgen's eight output drivers and drives their inputs from such sources.
+
+| Circuit | trtol, limit | Iterations a cycle | Accepted / rejected timepoints a cycle | Seconds a cycle |
+|---|---|---|---|---|
+| first clkgen | 7, 20 ns | 3,632 | 734 / 260 | 7.05 |
+| first clkgen | 40, 20 ns | 2,450 | 412 / 131 | 5.31 |
+| ideal phases | 7, 20 ns | 1,928 | 482 / 114 | 3.35 |
+| ideal phases | 40, 50 ns | 1,152 | 270 / 47 | 1.82 |
+| ideal pre-drivers | 40, 50 ns | 1,285 | 297 / 62 | 1.99 |
+| new clkgen | 7, 20 ns | 3,171 | 642 / 221 | 5.70 |
+| new clkgen | 40, 50 ns | 1,949 | 310 / 106 | 3.19 |
+| new clkgen | 100, 50 ns | 1,478 | 194 / 66 | 2.87 |
+| new clkgen | 200, 100 ns | 897 | 112 / 31 | 1.86 |
+
+Nine tenths of the timepoints fall in the 30 ns after each CLK edge (about 340 an edge at trtol 7);
+the quiet rest of a half cycle takes the 20 ns limit's 50. The first clkgen cost about 1,700 of
+the 3,600 iterations a cycle against ideal phases, nearly all of it before its output drivers
+(ideal pre-drivers add about 130): each gate that switches at its own time is an event of its
+own, and the slow long-channel delay inverters cost the most (clkgen alone with its loads, 40
+cycles at trtol 100: 1,346 iterations a cycle; with the advance delay's inverter at L = 0.13 um,
+981; with the gap's, 1,138). The new clkgen (docs/notes/clkgen-stages.md) has one slow inverter a
+delay and no input buffer: 3,171 against 3,632 at trtol 7. ngspice's itl4 (4 to 15), vntol and
+abstol changed nothing; backward Euler (maxord 1) cost three times as much.
+
+### Accuracy: the reference against looser trtol
+297-cycle runs by `signoff sim` on the new clkgen (drawn cells extracted, each deck's own
+folder), against the reference (reltol 1e-4, trtol 7, 20 ns). "Wrong cycles": cycles whose step of
+OTA1's output x1 differs by more than 1 mV from the one its bit calls for (at 0.25 FS, -93.75 mV
+after a one and +156.25 mV after a zero); in every reference run the steps agree within 0.03 mV.
+
+| Run | Settings | Iterations a cycle | Restarts | Mean | Wrong cycles | Bits that differ from the reference (first) |
+|---|---|---|---|---|---|---|
+| mod_dc tt | reference | 3,406 | 0 | 0.2422 | 0 | - |
+| mod_dc ss_cold | reference | 3,309 | 0 | 0.2422 | 0 | - |
+| mod_dc ff_hot | reference | 3,935 | 5 | 0.2422 | 0 | - |
+| testmode tt, 0.2 V / 0.6 V | reference | - | 0 / 0 | 0 / 0 | - | - |
+| mod_dc tt | trtol 40, 50 ns | 2,161 | 0 | 0.2422 | 0 | 16 (bit 77) |
+| mod_dc ss_cold | trtol 40, 50 ns | 1,987 | 0 | 0.2422 | 0 | 24 (bit 165) |
+| mod_dc ff_hot | trtol 40, 50 ns, first ladder | 2,415 | 5 | 0.1484 | 14 | 54 (bit 111) |
+| testmode tt, 0.2 V | trtol 40, 50 ns | 2,201 | 0 | 0.0078 | - | 73 (bit 184) |
+| testmode tt, 0.6 V | trtol 40, 50 ns | 2,166 | 0 | 0 | - | 0 |
+| mod_dc tt | trtol 70, 50 ns | 1,937 | 4 | 0.2422 | 18 | - |
+| mod_dc ss_cold | trtol 70, 50 ns | 1,721 | 3 | 0.2422 | 0 | - |
+| mod_dc ff_hot | trtol 70, 50 ns | 1,982 | 3 | 0.2422 | 0 | - |
+| mod_dc tt | trtol 200, 100 ns | 1,265 | 4 | 0.2500 | 1 | - |
+| mod_dc ss_cold | trtol 200, 100 ns | 1,047 | 1 | 0.3516 | 15 | - |
+| mod_dc ff_hot | trtol 200, 100 ns | 913 | 1 | 0.1875 | 9 | - |
+
+Two ways a looser setting went wrong, each traced in a scratch rerun of a segment of the trtol 200
+ss_cold run with more vectors saved:
+- Within a segment: at trtol 200 the reset latch's node LN in ctrl fell from 1.08 V to 0.04 V in
+  one 1.1 ns step just before P2 rose, though both of its tgs connect it to high nodes there (no
+  path could pull it down): a truncation error the loose bound accepted. RSTB dipped and reset the
+  comparator's SR latch, so the DAC took the opposite of the bit on BS.
+- In a segment started from a checkpoint: the first steps after each pause (ngspice's stop and
+  resume at a checkpoint, every four cycles) left the SR latch at mid-rail (Q 0.52 V, QB 0.53 V)
+  in many pauses, at trtol 40, 70 and 200 and at the first ladder's reltol 3e-4; not in segments
+  that started at t = 0, nor in the reference run that went on from checkpoints five times. The
+  cause inside ngspice was not found (at trtol 200, a start with uic instead of the operating point
+  did the same).
+
+What was kept: trtol 40 with a 50 ns limit for mod_dc, testmode and cm_release (accurate in the
+runs above that did not restart: means as the reference's, no wrong cycle, the bits apart only
+late in the window); dac_order keeps trtol 7 with 20 ns (at trtol 200 its scratch run read
+top_min_v -0.176 V against -0.067 V and a D edge inside P2D). A long run that stops goes on from
+its last checkpoint at the reference's settings to its end (benches/modseg.py's ladder: level 1
+trtol 7 with 20 ns, level 2 with 10 ns; reltol 1e-4 at every level), and a short deck's second and
+third attempts use trtol 7 (benches/runmod.inc).
+
+Attempt 5 on the cost rows: about 2,000-2,200 iterations a cycle at tt and ss_cold where a run does
+not stop, more where it does; still over 1,500 (mod_dc_iter, testmode_iter stay on
+signoff/pending). What stands between: the first integrator's and the comparator's own edges (ideal
+phases at trtol 40: 1,152), clkgen's two delays (about 570 of the new clkgen's cost), and the
+looser settings that would reach 1,500 (trtol 100 and over) letting latches take wrong states.
+
 ## Accuracy of the settings, first check (issue 6, part 1, first session)
 Reference: signoff's settings (reltol 1e-4, 20 ns limit, the decks' first attempt today) against
 reltol 3e-4 with a 50 ns limit (the third attempt's settings), mod_dc at each corner, 297 cycles,
