@@ -197,8 +197,11 @@ after a one and +156.25 mV after a zero); in every reference run the steps agree
 | mod_dc tt | trtol 40, 50 ns | 2,161 | 0 | 0.2422 | 0 | 16 (bit 77) |
 | mod_dc ss_cold | trtol 40, 50 ns | 1,987 | 0 | 0.2422 | 0 | 24 (bit 165) |
 | mod_dc ff_hot | trtol 40, 50 ns, first ladder | 2,415 | 5 | 0.1484 | 14 | 54 (bit 111) |
+| mod_dc ff_hot | trtol 40, 50 ns, new ladder (after the stop at 302.7 us, trtol 7 to the end) | 2,871 | 1 | 0.2422 | 0 | - |
 | testmode tt, 0.2 V | trtol 40, 50 ns | 2,201 | 0 | 0.0078 | - | 73 (bit 184) |
 | testmode tt, 0.6 V | trtol 40, 50 ns | 2,166 | 0 | 0 | - | 0 |
+| testmode ss_cold, 0.2 V / 0.6 V | trtol 40, 50 ns, new ladder | 1,983 / 2,265 | 0 / 1 | 0.0078 / 0 | - | - |
+| testmode ff_hot, 0.6 V | trtol 40, 50 ns, new ladder | 2,179 | 0 | 0 | - | - |
 | mod_dc tt | trtol 70, 50 ns | 1,937 | 4 | 0.2422 | 18 | - |
 | mod_dc ss_cold | trtol 70, 50 ns | 1,721 | 3 | 0.2422 | 0 | - |
 | mod_dc ff_hot | trtol 70, 50 ns | 1,982 | 3 | 0.2422 | 0 | - |
