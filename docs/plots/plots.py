@@ -91,7 +91,8 @@ def png():
         print("wrote docs/%s" % name)
 
     # the run, short: the data files' first lines name it in full
-    src = "signoff sim " + re.search(r"\d{4}-\d\d-\d\d", (DATA / "spectrum_tt.txt").read_text()).group(0)
+    # the run named in the data's first line, the parenthesis at its end
+    src = re.search(r"\(([^()]*)\)\s*$", (DATA / "spectrum_tt.txt").read_text().splitlines()[0]).group(1)
     s = rows(DATA / "spectrum_tt.txt")
     fig, ax = plt.subplots(figsize=(7, 3.6))
     ax.semilogx([r[1] for r in s[1:]], [r[2] for r in s[1:]], lw=0.7)

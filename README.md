@@ -27,27 +27,32 @@ specification's locked table `signoff/tetdrift.limits.toml`.
 
 ## Results
 
-From the sign-off run of commit 6d80a27: `bash .ci/run` (pytest on `tests/`, then `make test`: the
+From the sign-off run of commit a6eb2fc: `bash .ci/run` (pytest on `tests/`, then `make test`: the
 layout and ota1's merged extraction, then `signoff run` on `signoff/caps1.toml`,
 `signoff/cmfb1.toml`, `signoff/ota1.toml` and `signoff/tetdrift.toml`) in a fresh clone with an
 empty HOME, CI=true and a copy of the shared folder beside it, on 2026-12-24, on this project's
-8-core machine with nothing else running: exit 0, 1:21:20 elapsed, 565 CPU-minutes (33,787 s user
-+ 113 s system). caps1, cmfb1 and ota1 are drawn, and every row simulates their extraction
-(capacitance only; ota1's with each device's fingers merged, `scripts/merge_fingers.py`); every
-other cell from its schematic (signoff still words each row "met on the schematic", and its notes
-name the cells simulated from their netlists). "Where" is the corner of the worst value.
+8-core machine: exit 0, 53:37 elapsed, 364 CPU-minutes (bash's `time`: 362.6 minutes user + 1.6
+system). caps1, cmfb1 and ota1 are drawn, and every row simulates their extraction (capacitance
+only; ota1's with each device's fingers merged, `scripts/merge_fingers.py`); every other cell from
+its schematic (signoff still words each row "met on the schematic", and its notes name the cells
+simulated from their netlists). "Where" is the corner of the worst value.
 
 That run ended **SIGNOFF OPEN tetdrift (not signed off)**: the three drawn blocks passed drc, lvs,
 pex and their rows (SIGNOFF PASS caps1, SIGNOFF PASS cmfb1, SIGNOFF PASS ota1), the lock and
 faults checks passed (6 of 6 planted faults caught), and every row that failed is on
-`signoff/pending` (spec: 59 of 64 items passed). Only SIGNOFF PASS is signed off.
+`signoff/pending` (spec: 59 of 64 items passed). Only SIGNOFF PASS is signed off. (The run of the
+commit before it, 1ee4f05, gave the same spec table and the same iteration counts in 45:36 and 301
+CPU-minutes; its faults check failed because the planted clock-gap fault was still written for the
+first clkgen, and a6eb2fc rewrote it. The same counts took about a fifth longer in a6eb2fc's run:
+seconds follow the machine's load, counts do not.)
 
-All thirteen long whole-modulator runs (mod_dc at four conditions, testmode at six, the model
-bench's transistor run at three) completed in one segment each. The bitstream mean at 0.25 FS is
-0.242 at every corner and at ff, 1.08 V, 125 C; test mode reads 0 in four runs and +1/128
-(0.0078, one bit of 256) at tt and ss_cold with VTST = 0.2 V. The model: SNDR 85.48 / 85.43 /
-84.89 dB at tt / ss_cold / ff_hot (noise-limited), and it matches the transistor means to one
-step (0.0078 FS) at every corner.
+The long whole-modulator runs (mod_dc at four conditions, testmode at six, the model bench's
+transistor run at three) now run at trtol 40 with a 50 ns limit; four of them (mod_dc and the
+model's run at ff_hot, testmode at ff_hot with VTST = 0.2 V and at ss_cold with 0.6 V) stopped
+once and went on from a checkpoint at trtol 7 to their end. The bitstream mean at 0.25 FS is 0.242 at every corner
+and at ff, 1.08 V, 125 C; test mode reads 0 in four runs and +1/128 (0.0078, one bit of 256) at tt
+and ss_cold with VTST = 0.2 V. The model: SNDR 85.48 / 85.43 / 84.89 dB at tt / ss_cold / ff_hot
+(noise-limited), and it matches the transistor means to one step (0.0078 FS) at every corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -58,7 +63,7 @@ step (0.0078 FS) at every corner.
 | Test mode, input shorted to a 0.2 V or 0.6 V common mode: bitstream mean, same window, transistor level | at least -0.012, at most 0.012 | 0.0078125 | FS | tt vcm=0.2 | 0 | 0.0078125 | met on the schematic |
 | SNDR at -6 dBFS in 1 kHz, real-number model with the corner's block parameters | at least 82 | 84.886 | dB | ff_hot | 84.886 | 85.481 | met on the schematic |
 | Model against transistors: difference of bitstream means at 0.25 FS, same window | at most 0.01 | 0.0078125 | FS | tt | 0.0078125 | 0.0078125 | met on the schematic |
-| Power drawn from the supply and the references while converting, typical corner | at most 650 | 232.36 | uW | tt | 232.36 | 232.36 | met on the schematic |
+| Power drawn from the supply and the references while converting, typical corner | at most 650 | 232.37 | uW | tt | 232.37 | 232.37 | met on the schematic |
 | In-band input noise, stretch | at most 8 | 10.548 | uV | ff_hot temp=125 | 9.5042 | 10.548 | missed on the schematic (stretch) |
 | SNDR at -6 dBFS, stretch | at least 86 | 84.886 | dB | ff_hot | 84.886 | 85.481 | missed on the schematic (stretch) |
 | OTA1 DC gain at +-0.2 V per side of differential output (R12), the lower of the two | at least 55 | 48.687 | dB | ss_cold temp=125 | 48.687 | 83.828 | missed on the schematic |
@@ -79,31 +84,31 @@ step (0.0078 FS) at every corner.
 | IB1 after a 1 us VDD ramp | at least 5, at most 30 | 7.2243 | uA | ss_cold | 7.2243 | 18.179 | met on the schematic |
 | IB1 after a 10 ms VDD ramp | at least 5, at most 30 | 7.2243 | uA | ss_cold | 7.2243 | 18.179 | met on the schematic |
 | IB1 after the core is held at zero current through the ramp and released | at least 5, at most 30 | 7.2243 | uA | ss_cold | 7.2243 | 18.179 | met on the schematic |
-| Non-overlap gap, P1D to P2 and P2D to P1 (and complements), least | at least 3 | 5.932 | ns | tt | 5.932 | 6.827 | met on the schematic |
-| Non-overlap gap, largest | at most 20 | 7.274 | ns | ss_cold | 6.266 | 7.274 | met on the schematic |
-| Spare time between P below 10 % of VDD and PD leaving 90 % (bottom-plate sampling) | at least 1 | 2.567 | ns | tt | 2.567 | 2.956 | met on the schematic |
-| Clock edges, 10-90 %, into the real tg loads plus wiring (C7) | at most 2 | 0.988 | ns | ss_cold | 0.595 | 0.988 | met on the schematic |
+| Non-overlap gap, P1D to P2 and P2D to P1 (and complements), least | at least 3 | 5.393 | ns | ff_hot | 5.393 | 6.96 | met on the schematic |
+| Non-overlap gap, largest | at most 20 | 7.308 | ns | ss_cold | 5.489 | 7.308 | met on the schematic |
+| Spare time between P below 10 % of VDD and PD leaving 90 % (bottom-plate sampling) | at least 1 | 1.752 | ns | ff_hot | 1.752 | 2.374 | met on the schematic |
+| Clock edges, 10-90 %, into the real tg loads plus wiring (C7) | at most 2 | 1.017 | ns | ss_cold | 0.62 | 1.017 | met on the schematic |
 | Wrong decisions at +-1 mV and +-200 mV, and Q = 0 while RSTN is low | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Comparator decision time at 1 mV overdrive | at most 10 | 4.456 | ns | ss_cold | 1.013 | 4.456 | met on the schematic |
 | DAC selects high only with P2D and the right D (R7), checked on the comparator bench | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Least time from P2D's fall to the next edge of D | at least 1 | 7.279 | ns | tt | 7.279 | 9.404 | met on the schematic |
-| DAC selects while P2D is low | at least -0.1, at most 0.1 | 0.0019 | V | ff_hot | 0.001 | 0.0019 | met on the schematic |
-| Lowest Cr top plate (summing node) of either integrator: within the rails | at least -0.1 | -0.0703 | V | ff_hot | -0.0703 | -0.0494 | met on the schematic |
-| Highest Cr top plate of either integrator: within the lowest supply | at most 1.08 | 0.5313 | V | ss_cold | 0.4804 | 0.5313 | met on the schematic |
+| Least time from P2D's fall to the next edge of D | at least 1 | 6.174 | ns | ff_hot | 6.174 | 9.444 | met on the schematic |
+| DAC selects while P2D is low | at least -0.1, at most 0.1 | 0.0018 | V | ff_hot | 0.001 | 0.0018 | met on the schematic |
+| Lowest Cr top plate (summing node) of either integrator: within the rails | at least -0.1 | -0.067 | V | ff_hot | -0.067 | -0.0457 | met on the schematic |
+| Highest Cr top plate of either integrator: within the lowest supply | at most 1.08 | 0.5317 | V | ss_cold | 0.4824 | 0.5317 | met on the schematic |
 | Reset released only in phase 2, no strobe while it holds, Q = 0 until the first strobe (C2) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| BS changes within 40 ns after CLK rises (pin table) | at most 40 | 14.563 | ns | ss_cold | 11.104 | 14.563 | met on the schematic |
-| OTA1 output CM against VOCM, phase ends from release to cycle 8 | at most 30 | 23.827 | mV | ff_hot | 4.1094 | 23.827 | met on the schematic |
-| OTA2 output CM against VOCM, phase ends from release to cycle 8 | at most 30 | 26.364 | mV | ff_hot | 21.5 | 26.364 | met on the schematic |
-| OTA1 output CM against VOCM from release to cycle 8, each of 10 mismatch samples | at most 30 | 8.1426 | mV | tt sample 1 | 1.8631 | 8.1426 | met on the schematic |
-| OTA2 output CM against VOCM from release to cycle 8, each of 10 mismatch samples | at most 30 | 23.918 | mV | tt sample 5 | 19.596 | 23.918 | met on the schematic |
+| BS changes within 40 ns after CLK rises (pin table) | at most 40 | 14.101 | ns | ss_cold | 8.95 | 14.101 | met on the schematic |
+| OTA1 output CM against VOCM, phase ends from release to cycle 8 | at most 30 | 23.831 | mV | ff_hot | 4.1136 | 23.831 | met on the schematic |
+| OTA2 output CM against VOCM, phase ends from release to cycle 8 | at most 30 | 26.303 | mV | ff_hot | 21.508 | 26.303 | met on the schematic |
+| OTA1 output CM against VOCM from release to cycle 8, each of 10 mismatch samples | at most 30 | 8.9131 | mV | tt sample 10 | 2.2499 | 8.9131 | met on the schematic |
+| OTA2 output CM against VOCM from release to cycle 8, each of 10 mismatch samples | at most 30 | 23.6 | mV | tt sample 6 | 19.831 | 23.6 | met on the schematic |
 | Bitstream mean at 0.25 FS at the typical corner | at least 0.23, at most 0.27 | 0.24219 | FS | tt | 0.24219 | 0.24219 | met on the schematic |
-| OTA2's input CM against VCMI at the end of the 297-cycle run (issue 4, case 1) | at least -30, at most 30 | -19.936 | mV | ff_hot | -19.936 | 1.0965 | met on the schematic |
+| OTA2's input CM against VCMI at the end of the 297-cycle run (issue 4, case 1) | at least -30, at most 30 | -18.885 | mV | ff_hot | -18.885 | 1.5596 | met on the schematic |
 | Noise referral: integ1 transient with a known +-1 mV source at OTA1's INN gate against the noise bench's (Cs + Cr + Cp_S)/(2 Cs) (C5) | at least 0.98, at most 1.02 | 1.0035 |  | ff_hot temp=125 | 1.001 | 1.0035 | met on the schematic |
 | First integrator's input offset in test mode, sigma, switches and charge injection included (architecture's OTA1 budget 0.8 mV) | at most 800 | 223.86 | uV | tt, sigma of 20 samples | 223.86 | 223.86 | met on the schematic |
 | Comparator input offset, sigma, mean of the up and down trip points (architecture 10 mV) | at most 10 | 7.5074 | mV | tt, sigma of 50 samples | 7.5074 | 7.5074 | met on the schematic |
-| AP and AN against VTST at a phase-1 end in test mode, the larger magnitude (C6) | at most 1 | 0.0015199 | mV | ff_hot vcm=0.2 | 2.93e-06 | 0.0015199 | met on the schematic |
-| Newton iterations a simulated cycle, mod_dc (297 cycles) | at most 1500 | 3866.5 |  | tt | 3699 | 3866.5 | missed on the schematic |
-| Newton iterations a simulated cycle, testmode (297 cycles) | at most 1500 | 3880.8 |  | tt vcm=0.2 | 3735.8 | 3880.8 | missed on the schematic |
+| AP and AN against VTST at a phase-1 end in test mode, the larger magnitude (C6) | at most 1 | 0.0015199 | mV | ff_hot vcm=0.2 | 2.96e-06 | 0.0015199 | met on the schematic |
+| Newton iterations a simulated cycle, mod_dc (297 cycles) | at most 1500 | 2870.9 |  | ff_hot | 1987.4 | 2870.9 | missed on the schematic |
+| Newton iterations a simulated cycle, testmode (297 cycles) | at most 1500 | 2430.3 |  | ff_hot vcm=0.2 | 1982.9 | 2430.3 | missed on the schematic |
 | sinc3 bench failures against the convolution reference (words, valid, strobe; full-scale, 0.25 FS, TM change and reset cases) (R5) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | sinc3 bench cases run to their end: all-ones, all-zeros, random, 0.25 FS, TM change, reset mid-word | at least 6, at most 6 | 6 |  | tt | 6 | 6 | met |
 | sinc3 word for an all-ones bitstream: +2^24, which a 25-bit word would wrap (second review, case 3) | at least 1.677722e+07, at most 1.677722e+07 | 1.6777e+07 |  | tt | 1.6777e+07 | 1.6777e+07 | met |
@@ -199,50 +204,52 @@ on OPEN and fails on SIGNOFF FAIL or ERROR.
 
 ## Cost (review R13, C1)
 
-Measured in the sign-off run above (commit 6d80a27, `.ci/run` in a fresh clone, 8 cores). A run's
-iterations and timepoints a cycle are ngspice's own counts (`rusage`, over every segment or
-attempt the run made, divided by the cycles simulated, reset included; the figures
-`iter_per_cycle` and `points_per_cycle`); its minutes are the sum of ngspice's "Total elapsed time"
-over its segments or its one log, one thread, with up to eight runs side by side; the whole CI's
-from `/usr/bin/time -v bash .ci/run`. The decimator's flow took about 2.5 minutes on 2 cores
-(147 s wall, 224 s CPU in a `signoff sim` run of bb5f57b).
+Measured in the sign-off run above (`.ci/run` in a fresh clone, 8 cores). A run's iterations and
+timepoints a cycle are ngspice's own counts (`rusage`, over every segment or attempt the run made,
+divided by the cycles simulated, reset included; the figures `iter_per_cycle` and
+`points_per_cycle`); its minutes are the sum of ngspice's "Total elapsed time" over its segments
+or its one log, one thread, with up to eight runs side by side; the whole CI's from bash's `time`
+around `bash .ci/run`. The decimator's flow took about 2.5 minutes on 2 cores (147 s wall, 224 s
+CPU in a `signoff sim` run of bb5f57b).
 
 | run | segments or attempts | Newton iterations a cycle | accepted timepoints a cycle | seconds a cycle | minutes |
 |---|---|---|---|---|---|
-| mod_dc at ff_hot | 1 segment | 3,699 | 757 | 7.5 | 37.2 |
-| mod_dc at ff_hot_vdd_1.08 | 1 segment | 3,557 | 713 | 6.7 | 33.0 |
-| mod_dc at ss_cold | 1 segment | 3,780 | 749 | 7.8 | 38.5 |
-| mod_dc at tt | 1 segment | 3,866 | 773 | 7.8 | 38.8 |
-| testmode at ff_hot_vcm_0.2 | 1 segment | 3,777 | 768 | 7.6 | 37.6 |
-| testmode at ff_hot_vcm_0.6 | 1 segment | 3,736 | 758 | 7.0 | 34.8 |
-| testmode at ss_cold_vcm_0.2 | 1 segment | 3,831 | 761 | 7.9 | 39.0 |
-| testmode at ss_cold_vcm_0.6 | 1 segment | 3,773 | 749 | 7.6 | 37.6 |
-| testmode at tt_vcm_0.2 | 1 segment | 3,881 | 785 | 7.7 | 38.3 |
-| testmode at tt_vcm_0.6 | 1 segment | 3,832 | 769 | 7.9 | 39.1 |
-| model (transistor run) at ff_hot | 1 segment | 3,699 | 757 | 7.0 | 34.7 |
-| model (transistor run) at ss_cold | 1 segment | 3,780 | 749 | 7.1 | 35.1 |
-| model (transistor run) at tt | 1 segment | 3,866 | 773 | 7.2 | 35.6 |
-| cm_release at ff_hot | 1 attempt | 3,478 | 716 | 6.3 | 1.8 |
-| cm_release at ss_cold | 1 attempt | 3,564 | 718 | 6.9 | 1.9 |
-| cm_release at tt | 1 attempt | 3,595 | 729 | 6.8 | 1.9 |
-| dac_order at ff_hot | 1 attempt | 3,516 | 717 | 6.4 | 2.7 |
-| dac_order at ss_cold | 1 attempt | 3,630 | 725 | 6.5 | 2.7 |
-| dac_order at tt | 1 attempt | 3,650 | 733 | 6.4 | 2.7 |
-| cm_release, 10 mismatch samples at tt | 1 attempt each | 3,556-3,653 | | | 19.9 in all |
-| whole CI (`bash .ci/run`) | | | | | 81.3 elapsed; 565 CPU-minutes (33,787 s user + 113 s system) |
+| mod_dc at ff_hot | 2 segments | 2,871 | 501 | 5.7 | 28.3 |
+| mod_dc at ff_hot_vdd_1.08 | 1 segment | 1,951 | 309 | 3.9 | 19.5 |
+| mod_dc at ss_cold | 1 segment | 1,987 | 320 | 4.0 | 20.0 |
+| mod_dc at tt | 1 segment | 2,161 | 330 | 4.4 | 21.6 |
+| testmode at ff_hot_vcm_0.2 | 2 segments | 2,430 | 386 | 4.8 | 23.7 |
+| testmode at ff_hot_vcm_0.6 | 1 segment | 2,179 | 333 | 4.3 | 21.5 |
+| testmode at ss_cold_vcm_0.2 | 1 segment | 1,983 | 324 | 4.1 | 20.3 |
+| testmode at ss_cold_vcm_0.6 | 2 segments | 2,265 | 389 | 4.7 | 23.3 |
+| testmode at tt_vcm_0.2 | 1 segment | 2,201 | 339 | 4.4 | 21.9 |
+| testmode at tt_vcm_0.6 | 1 segment | 2,166 | 331 | 4.4 | 21.6 |
+| model (transistor run) at ff_hot | 2 segments | 2,871 | 501 | 5.4 | 26.5 |
+| model (transistor run) at ss_cold | 1 segment | 1,987 | 320 | 4.0 | 19.6 |
+| model (transistor run) at tt | 1 segment | 2,161 | 330 | 4.2 | 20.9 |
+| cm_release at ff_hot | 1 attempt | 1,985 | 310 | 3.9 | 1.1 |
+| cm_release at ss_cold | 1 attempt | 1,836 | 301 | 4.2 | 1.2 |
+| cm_release at tt | 1 attempt | 1,961 | 311 | 3.6 | 1.0 |
+| dac_order at ff_hot | 1 attempt | 3,311 | 642 | 6.5 | 2.7 |
+| dac_order at ss_cold | 1 attempt | 3,112 | 631 | 6.1 | 2.5 |
+| dac_order at tt | 1 attempt | 3,232 | 644 | 6.6 | 2.7 |
+| cm_release, 10 mismatch samples at tt | 1 attempt each | 1,952-2,040 | | | 11.2 in all |
+| whole CI (`bash .ci/run`) | | | | | 53.6 elapsed; 364 CPU-minutes (362.6 user + 1.6 system) |
 
-Both are over their bounds: review C1's 1,500 iterations a cycle (rows `mod_dc_iter`,
+Both are still over their bounds: review C1's 1,500 iterations a cycle (rows `mod_dc_iter`,
 `testmode_iter`) and review R13's 200 CPU-minutes (`ci-cost`); all three stand on
-`signoff/pending`. The long runs go on from a checkpoint where they stop instead of starting again
-from t = 0, but every cheaper setting tried in segments moved some bitstream mean by more than
-2/256 (docs/notes/transient-cost.md, with the bisection, what was ruled out and the runs), so the
-decks keep signoff's settings. The model bench adds three such runs (its match, review R6), which
-signoff ran after the first eight long runs had ended. On a 2-core machine this CI would take over
-120 minutes.
+`signoff/pending`. Against the run before (6d80a27: 3,557-3,881 iterations a cycle, 565
+CPU-minutes, 1:21:20) two things changed (docs/notes/transient-cost.md, attempt 5): clkgen builds
+each delay from one slow inverter (its sixteen gate stages a phase had cost about half of a cycle's
+iterations: docs/notes/clkgen-stages.md), and mod_dc, testmode and cm_release run at trtol 40 with
+a 50 ns limit, checked against trtol 7 with 20 ns at each corner; dac_order keeps trtol 7, and a
+long run that stops goes on at trtol 7 to its end (the 2,871 a cycle at ff_hot). Looser settings
+that reach 1,500 (trtol 200: 913-1,265 a cycle) let latches take wrong states. On a 2-core machine this CI would take
+about 180 minutes (150 at the 1ee4f05 run's speed), over the 120 allowed.
 
 ## Documents
 
-- `docs/datasheet.md`: what the IP is, its pins, the results of the sign-off run of 6d80a27 and
+- `docs/datasheet.md`: what the IP is, its pins, the results of the sign-off run of a6eb2fc and
   its plots (`docs/plot-*.png`, drawn by `docs/plots/plots.py` from `docs/plots/data/`, each naming
   its run).
 - `docs/review.md`: each finding of the design review (R1-R13), each case of issue 4 and each

@@ -33,7 +33,7 @@ temperature into offset drift over life.
 ## Results
 
 All figures below come from one sign-off run unless a line says otherwise: `bash .ci/run` in a
-fresh clone of commit 6d80a27 on 2026-12-24 (8 cores, exit 0, 1:21:20, 565 CPU-minutes), which
+fresh clone of commit a6eb2fc on 2026-12-24 (8 cores, exit 0, 53:37, 364 CPU-minutes), which
 ended **SIGNOFF OPEN** (not signed off): every failing row is on `signoff/pending`; SIGNOFF PASS for
 the drawn blocks caps1, cmfb1 and ota1 (drc, lvs, pex and their own rows); 6 of 6 planted faults
 caught. caps1, cmfb1 and ota1 are simulated from their extraction (capacitance only); the other
@@ -87,7 +87,7 @@ SNDR 86 dB) are missed: noise 9.5-10.5 uV sets SNDR at about 85 dB.
 | Test mode, input shorted to a 0.2 V or 0.6 V common mode: bitstream mean, same window, transistor level | at least -0.012, at most 0.012 | 0.0078125 | FS | tt vcm=0.2 | 0 | 0.0078125 | met on the schematic |
 | SNDR at -6 dBFS in 1 kHz, real-number model with the corner's block parameters | at least 82 | 84.886 | dB | ff_hot | 84.886 | 85.481 | met on the schematic |
 | Model against transistors: difference of bitstream means at 0.25 FS, same window | at most 0.01 | 0.0078125 | FS | tt | 0.0078125 | 0.0078125 | met on the schematic |
-| Power drawn from the supply and the references while converting, typical corner | at most 650 | 232.36 | uW | tt | 232.36 | 232.36 | met on the schematic |
+| Power drawn from the supply and the references while converting, typical corner | at most 650 | 232.37 | uW | tt | 232.37 | 232.37 | met on the schematic |
 | In-band input noise, stretch | at most 8 | 10.548 | uV | ff_hot temp=125 | 9.5042 | 10.548 | missed on the schematic (stretch) |
 | SNDR at -6 dBFS, stretch | at least 86 | 84.886 | dB | ff_hot | 84.886 | 85.481 | missed on the schematic (stretch) |
 | OTA1 DC gain at +-0.2 V per side of differential output (R12), the lower of the two | at least 55 | 48.687 | dB | ss_cold temp=125 | 48.687 | 83.828 | missed on the schematic |
@@ -108,31 +108,31 @@ SNDR 86 dB) are missed: noise 9.5-10.5 uV sets SNDR at about 85 dB.
 | IB1 after a 1 us VDD ramp | at least 5, at most 30 | 7.2243 | uA | ss_cold | 7.2243 | 18.179 | met on the schematic |
 | IB1 after a 10 ms VDD ramp | at least 5, at most 30 | 7.2243 | uA | ss_cold | 7.2243 | 18.179 | met on the schematic |
 | IB1 after the core is held at zero current through the ramp and released | at least 5, at most 30 | 7.2243 | uA | ss_cold | 7.2243 | 18.179 | met on the schematic |
-| Non-overlap gap, P1D to P2 and P2D to P1 (and complements), least | at least 3 | 5.932 | ns | tt | 5.932 | 6.827 | met on the schematic |
-| Non-overlap gap, largest | at most 20 | 7.274 | ns | ss_cold | 6.266 | 7.274 | met on the schematic |
-| Spare time between P below 10 % of VDD and PD leaving 90 % (bottom-plate sampling) | at least 1 | 2.567 | ns | tt | 2.567 | 2.956 | met on the schematic |
-| Clock edges, 10-90 %, into the real tg loads plus wiring (C7) | at most 2 | 0.988 | ns | ss_cold | 0.595 | 0.988 | met on the schematic |
+| Non-overlap gap, P1D to P2 and P2D to P1 (and complements), least | at least 3 | 5.393 | ns | ff_hot | 5.393 | 6.96 | met on the schematic |
+| Non-overlap gap, largest | at most 20 | 7.308 | ns | ss_cold | 5.489 | 7.308 | met on the schematic |
+| Spare time between P below 10 % of VDD and PD leaving 90 % (bottom-plate sampling) | at least 1 | 1.752 | ns | ff_hot | 1.752 | 2.374 | met on the schematic |
+| Clock edges, 10-90 %, into the real tg loads plus wiring (C7) | at most 2 | 1.017 | ns | ss_cold | 0.62 | 1.017 | met on the schematic |
 | Wrong decisions at +-1 mV and +-200 mV, and Q = 0 while RSTN is low | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Comparator decision time at 1 mV overdrive | at most 10 | 4.456 | ns | ss_cold | 1.013 | 4.456 | met on the schematic |
 | DAC selects high only with P2D and the right D (R7), checked on the comparator bench | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Least time from P2D's fall to the next edge of D | at least 1 | 7.279 | ns | tt | 7.279 | 9.404 | met on the schematic |
-| DAC selects while P2D is low | at least -0.1, at most 0.1 | 0.0019 | V | ff_hot | 0.001 | 0.0019 | met on the schematic |
-| Lowest Cr top plate (summing node) of either integrator: within the rails | at least -0.1 | -0.0703 | V | ff_hot | -0.0703 | -0.0494 | met on the schematic |
-| Highest Cr top plate of either integrator: within the lowest supply | at most 1.08 | 0.5313 | V | ss_cold | 0.4804 | 0.5313 | met on the schematic |
+| Least time from P2D's fall to the next edge of D | at least 1 | 6.174 | ns | ff_hot | 6.174 | 9.444 | met on the schematic |
+| DAC selects while P2D is low | at least -0.1, at most 0.1 | 0.0018 | V | ff_hot | 0.001 | 0.0018 | met on the schematic |
+| Lowest Cr top plate (summing node) of either integrator: within the rails | at least -0.1 | -0.067 | V | ff_hot | -0.067 | -0.0457 | met on the schematic |
+| Highest Cr top plate of either integrator: within the lowest supply | at most 1.08 | 0.5317 | V | ss_cold | 0.4824 | 0.5317 | met on the schematic |
 | Reset released only in phase 2, no strobe while it holds, Q = 0 until the first strobe (C2) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| BS changes within 40 ns after CLK rises (pin table) | at most 40 | 14.563 | ns | ss_cold | 11.104 | 14.563 | met on the schematic |
-| OTA1 output CM against VOCM, phase ends from release to cycle 8 | at most 30 | 23.827 | mV | ff_hot | 4.1094 | 23.827 | met on the schematic |
-| OTA2 output CM against VOCM, phase ends from release to cycle 8 | at most 30 | 26.364 | mV | ff_hot | 21.5 | 26.364 | met on the schematic |
-| OTA1 output CM against VOCM from release to cycle 8, each of 10 mismatch samples | at most 30 | 8.1426 | mV | tt sample 1 | 1.8631 | 8.1426 | met on the schematic |
-| OTA2 output CM against VOCM from release to cycle 8, each of 10 mismatch samples | at most 30 | 23.918 | mV | tt sample 5 | 19.596 | 23.918 | met on the schematic |
+| BS changes within 40 ns after CLK rises (pin table) | at most 40 | 14.101 | ns | ss_cold | 8.95 | 14.101 | met on the schematic |
+| OTA1 output CM against VOCM, phase ends from release to cycle 8 | at most 30 | 23.831 | mV | ff_hot | 4.1136 | 23.831 | met on the schematic |
+| OTA2 output CM against VOCM, phase ends from release to cycle 8 | at most 30 | 26.303 | mV | ff_hot | 21.508 | 26.303 | met on the schematic |
+| OTA1 output CM against VOCM from release to cycle 8, each of 10 mismatch samples | at most 30 | 8.9131 | mV | tt sample 10 | 2.2499 | 8.9131 | met on the schematic |
+| OTA2 output CM against VOCM from release to cycle 8, each of 10 mismatch samples | at most 30 | 23.6 | mV | tt sample 6 | 19.831 | 23.6 | met on the schematic |
 | Bitstream mean at 0.25 FS at the typical corner | at least 0.23, at most 0.27 | 0.24219 | FS | tt | 0.24219 | 0.24219 | met on the schematic |
-| OTA2's input CM against VCMI at the end of the 297-cycle run (issue 4, case 1) | at least -30, at most 30 | -19.936 | mV | ff_hot | -19.936 | 1.0965 | met on the schematic |
+| OTA2's input CM against VCMI at the end of the 297-cycle run (issue 4, case 1) | at least -30, at most 30 | -18.885 | mV | ff_hot | -18.885 | 1.5596 | met on the schematic |
 | Noise referral: integ1 transient with a known +-1 mV source at OTA1's INN gate against the noise bench's (Cs + Cr + Cp_S)/(2 Cs) (C5) | at least 0.98, at most 1.02 | 1.0035 |  | ff_hot temp=125 | 1.001 | 1.0035 | met on the schematic |
 | First integrator's input offset in test mode, sigma, switches and charge injection included (architecture's OTA1 budget 0.8 mV) | at most 800 | 223.86 | uV | tt, sigma of 20 samples | 223.86 | 223.86 | met on the schematic |
 | Comparator input offset, sigma, mean of the up and down trip points (architecture 10 mV) | at most 10 | 7.5074 | mV | tt, sigma of 50 samples | 7.5074 | 7.5074 | met on the schematic |
-| AP and AN against VTST at a phase-1 end in test mode, the larger magnitude (C6) | at most 1 | 0.0015199 | mV | ff_hot vcm=0.2 | 2.93e-06 | 0.0015199 | met on the schematic |
-| Newton iterations a simulated cycle, mod_dc (297 cycles) | at most 1500 | 3866.5 |  | tt | 3699 | 3866.5 | missed on the schematic |
-| Newton iterations a simulated cycle, testmode (297 cycles) | at most 1500 | 3880.8 |  | tt vcm=0.2 | 3735.8 | 3880.8 | missed on the schematic |
+| AP and AN against VTST at a phase-1 end in test mode, the larger magnitude (C6) | at most 1 | 0.0015199 | mV | ff_hot vcm=0.2 | 2.96e-06 | 0.0015199 | met on the schematic |
+| Newton iterations a simulated cycle, mod_dc (297 cycles) | at most 1500 | 2870.9 |  | ff_hot | 1987.4 | 2870.9 | missed on the schematic |
+| Newton iterations a simulated cycle, testmode (297 cycles) | at most 1500 | 2430.3 |  | ff_hot vcm=0.2 | 1982.9 | 2430.3 | missed on the schematic |
 | sinc3 bench failures against the convolution reference (words, valid, strobe; full-scale, 0.25 FS, TM change and reset cases) (R5) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | sinc3 bench cases run to their end: all-ones, all-zeros, random, 0.25 FS, TM change, reset mid-word | at least 6, at most 6 | 6 |  | tt | 6 | 6 | met |
 | sinc3 word for an all-ones bitstream: +2^24, which a 25-bit word would wrap (second review, case 3) | at least 1.677722e+07, at most 1.677722e+07 | 1.6777e+07 |  | tt | 1.6777e+07 | 1.6777e+07 | met |
@@ -150,8 +150,8 @@ SNDR 86 dB) are missed: noise 9.5-10.5 uV sets SNDR at about 85 dB.
 ### Cost
 
 Thirteen 297-cycle whole-modulator runs (mod_dc at four conditions, testmode at six, the model's
-match at three), 3,557-3,881 Newton iterations a cycle and 33-39 minutes each with up to eight side
-by side; the whole CI 565 CPU-minutes. The README's cost table lists each run.
+match at three), 1,951-2,871 Newton iterations a cycle and 19-28 minutes each with up to eight side
+by side; the whole CI 364 CPU-minutes. The README's cost table lists each run.
 
 ## Plots
 

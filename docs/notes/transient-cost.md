@@ -236,6 +236,14 @@ signoff/pending). What stands between: the first integrator's and the comparator
 phases at trtol 40: 1,152), clkgen's two delays (about 570 of the new clkgen's cost), and the
 looser settings that would reach 1,500 (trtol 100 and over) letting latches take wrong states.
 
+The sign-off runs of 1ee4f05 and a6eb2fc on these settings (the same counts) (README's cost table): 1,951-2,201 iterations a cycle
+in the nine long runs that did not stop; 2,265 and 2,430 in testmode at ss_cold 0.6 V and ff_hot
+0.2 V, and 2,871 in mod_dc and the model's run at ff_hot (the stop at 302.7 us as in the scratch
+run), each of which stopped once and went on at trtol 7; the thirteen long
+runs 234 and 289 CPU-minutes together, the whole CI 301 and 364 (565 before), 45:36 and 53:37
+on 8 cores. No wrong cycle in
+its four mod_dc runs (the check of the table above, run on its segments).
+
 ## Accuracy of the settings, first check (issue 6, part 1, first session)
 Reference: signoff's settings (reltol 1e-4, 20 ns limit, the decks' first attempt today) against
 reltol 3e-4 with a 50 ns limit (the third attempt's settings), mod_dc at each corner, 297 cycles,
