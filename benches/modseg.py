@@ -42,7 +42,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 T = 1 / 512e3
-CHECK_FIRST, CHECK_EVERY = 12, 4          # checkpoints at (n + 1/4) T, n = 12, 16, 20, ... (benches/runseg.inc)
 NCYC = 288                                 # cycles after release in mod_dc.sp and testmode.sp
 TEND = (9 + NCYC) * T + 10e-9              # tetdrift_tb.inc's tend
 T0, T1 = 41 * T, 297 * T                   # the window: cycles 33-288 after release
@@ -66,16 +65,6 @@ costs = _load_costs()       # benches/costs.py reads ngspice's rusage counts
 
 class RunFailed(Exception):
     pass
-
-
-def checkpoints_after(start):
-    """The checkpoint times (absolute) after `start`, in order (an endless generator)."""
-    n = CHECK_FIRST
-    while True:
-        t = (n + 0.25) * T
-        if t > start + 1e-9:
-            yield t
-        n += CHECK_EVERY
 
 
 def read_data(path):

@@ -18,10 +18,11 @@
 * reltol 1e-4 (the header's), and a looser truncation-error bound, trtol 40 (ngspice's default 7),
 * with a 50 ns step limit: about 2,000 iterations a cycle against 3,300-3,900 at trtol 7 and 20 ns.
 * Accuracy against trtol 7 with 20 ns (the reference), 297 cycles of mod_dc at tt, ss_cold and ff_hot
-* and of testmode at tt: the note's table. Looser still (trtol 70, 100, 200) saves more but lets
-* the comparator's latch or the reset latch take wrong states at some edges (the note's table), and
-* so does reltol 3e-4. dac_order, whose rows time edges to the nanosecond and read the summing
-* nodes' peaks, keeps trtol 7 with 20 ns (benches/dac_order.sp). The long decks (mod_dc, testmode)
+* and of testmode at tt: the note's table. Looser still saves more, but in 297-cycle runs trtol 200
+* let the comparator's latch or the reset latch take wrong states at some edges, and trtol 70 and
+* reltol 3e-4 did in segments restarted from a checkpoint (the note's table). dac_order, whose
+* rows time edges to the nanosecond and read the summing nodes' peaks, keeps trtol 7 with 20 ns
+* (benches/dac_order.sp). The long decks (mod_dc, testmode)
 * run in segments through benches/modseg.py, which starts a segment again from its last checkpoint
 * where one stops; the short ones (cm_release, dac_order) run again from the start
 * (benches/runmod.inc).

@@ -1,5 +1,5 @@
 """benches/modseg.py's joining and measuring of segments, on made-up vectors with known answers
-(no simulation): checkpoints on the grid, the join that keeps each segment up to the next one's
+(no simulation): the join that keeps each segment up to the next one's
 start, interpolation and the trapezoidal mean as ngspice's meas reads them, and the failures that
 must not pass silently (a missing vector, a run that does not reach the end, a short data line)."""
 import importlib.util
@@ -12,18 +12,6 @@ spec = importlib.util.spec_from_file_location("modseg", ROOT / "benches/modseg.p
 modseg = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(modseg)
 T = modseg.T
-
-
-class Checkpoints(unittest.TestCase):
-    def test_grid(self):
-        later = modseg.checkpoints_after(0.0)
-        self.assertAlmostEqual(next(later) / T, 12.25)
-        self.assertAlmostEqual(next(later) / T, 16.25)
-
-    def test_after_a_checkpoint(self):
-        # a segment that starts at a checkpoint (a point just after (n + 1/4) T) gets the next ones
-        later = modseg.checkpoints_after(16.25 * T + 10e-9)
-        self.assertAlmostEqual(next(later) / T, 20.25)
 
 
 class Join(unittest.TestCase):
