@@ -20,3 +20,8 @@ three corners (signoff sim, this session). Cost: 3,171 iterations a cycle agains
 1,949 against 2,450 at trtol 40. The two slow inverters still cost about 570 iterations a cycle
 (clkgen alone at trtol 100); an asymmetric delay (slow only on the edge that needs it) was thought
 of and not tried.
+
+Seen with it: the planted fault tests/faults/clock_gap_removed.patch was written against the first
+clkgen's gap chain and no longer applied (the faults check of the CI run of 1ee4f05 failed on it).
+Fix: the patch now sets the two gap inverters to L = 0.13 um (benches/clk.sp: gap_min -0.13 ns at
+ff_hot, limit 3 ns), caught in the CI run of a6eb2fc.
