@@ -53,7 +53,14 @@ VRSTB rstb 0 pwl(0 0 {trel} 0 {trel+tedge} {vdd})
 * bias
 XB vdd 0 ib1 ib2 bias
 XL2 ib2 ib2 vdd vdd sg13_lv_pmos w=5u l=1u ng=1 m=1
-* Capacitor-only nodes start where reset puts them: OTA inputs and summing nodes at VCMI, outputs
-* at VOCM, Cr bottoms at mid-reference.
+* Capacitor-only nodes start where reset and phase 1 put them: OTA inputs and summing nodes at
+* VCMI, outputs at VOCM, Cr bottoms at mid-reference, Cs bottoms at the input (vcm), cmfb1's
+* refresh caps at VOCM (bottoms BP, BN) and about VBCM (tops TP, TN: VBCM is 0.30-0.32 V at tt,
+* ss_cold and ff_hot). At t = 0 every phase is low, so the Cs bottoms and the refresh caps hang on
+* open switches only: without their .ic the transient's operating point failed Newton, gmin and
+* source stepping at ss_cold and came from ngspice's transient fallback, which did not hold the
+* .ic values (SP at 0.30 V, not 0.2; the Cr bottoms at 0.35 V, not 0.5); docs/notes/op-fallback.md.
 .ic v(xi1.gp)=0.2 v(xi1.gn)=0.2 v(xi1.sp)=0.2 v(xi1.sn)=0.2
 + v(x1p)={vdd/2} v(x1n)={vdd/2} v(xi1.crpb)=0.5 v(xi1.crnb)=0.5
++ v(xi1.cspb)={vcm} v(xi1.csnb)={vcm}
++ v(xi1.xcmfb.bp)={vdd/2} v(xi1.xcmfb.bn)={vdd/2} v(xi1.xcmfb.tp)=0.3 v(xi1.xcmfb.tn)=0.3

@@ -8,11 +8,12 @@ drawn) and SIGNOFF_DIR (this run's folder) set. The header's .param lines come a
 deck so that they win over the deck's defaults (as in signoff's own decks).
 
 The long decks (mod_dc, testmode: 297 cycles) run in segments through benches/modseg.py, which
-starts a segment again from its last checkpoint when one stops on 'Timestep too small'
-(docs/notes/transient-cost.md) and measures the figures from the joined segments; it writes the
-256 bits to SIGNOFF_DIR/bits.txt and a line a segment to SIGNOFF_DIR/segments.txt; testmode also
-prints tester_offset_uv, the production tester's reading of those bits through the decimator
-(rtl/tester_read.py: the 256-bit window repeated into rtl/sinc3.sv). The short decks
+runs a segment again a level up its ladder of settings when one stops on 'Timestep too small'
+(docs/notes/transient-cost.md) and measures the figures from the joined segments: the bitstream
+mean, the state-corrected mean (mean_exact; testmode's vos_uv, mod_dc's gain_err_pct) and the
+cycles whose x1 step does not follow its bit (wrong_cycles, review D9); it writes the 256 bits to
+SIGNOFF_DIR/bits.txt and a line a segment to SIGNOFF_DIR/segments.txt. (The production tester's
+reading is simulated on the model through rtl/sinc3.sv, in the model bench: review D1.) The short decks
 (cm_release, dac_order) run whole as <deck>.run.sp, with their own second and third attempt
 (benches/runmod.inc): signoff voids a plain deck's run on the first attempt's stop message even
 when a later attempt completes. Such a run failed unless the last attempt reached the end (fewer
@@ -68,15 +69,6 @@ def main():
         (folder / "segments.txt").write_text("\n".join(notes) + "\n")
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
-        if deck == "testmode":
-            # the production tester's reading: the window through the decimator (rtl/tester_read.py)
-            (folder / "tester_bits.txt").write_text("\n".join(map(str, bits)) + "\n")
-            done = subprocess.run([sys.executable, str(ROOT / "rtl/tester_read.py"), str(folder / "tester_bits.txt")],
-                                  capture_output=True, text=True)
-            found = re.search(r"(?m)^offset_uv\s*=\s*([-+0-9.eE]+)\s*$", done.stdout)
-            if done.returncode or not found:
-                fail(f"rtl/tester_read.py: {done.stderr.strip() or done.stdout.strip()}")
-            print(f"tester_offset_uv = {float(found.group(1)):.6g}")
         return
     lines = [f"* {deck}: written by benches/modrun.py from signoff's header and cells"] + others
     lines += [f'.include "{netlist}"', f'.include "{ROOT / "benches" / (deck + ".sp")}"'] + params

@@ -5,25 +5,32 @@ benches/modrun.py (signoff's runs) and scripts/rundeck.py (make modulator, make 
 Why (docs/notes/transient-cost.md, review C1): a 297-cycle transient stops on 'Timestep too small'
 now and then, at a clock edge, at any settings tried, and a stop that costs a whole new run from
 t = 0 doubled a run's time (a time-out) or, where every attempt stopped, failed it. Here a stop
-costs at most a few cycles: each segment (benches/runseg.inc) writes every node voltage with
-ngspice's wrnodev at checkpoints in the middle of phase 2 ((n + 1/4) T, n = 12, 16, 20, ...), and
-when it stops the next segment starts from its last checkpoint (the checkpoint's .ic lines, the
-clock and RSTN in absolute time: benches/tetdrift_tb.inc's tck0). The ladder of settings:
+costs at most one segment: the run is cut at checkpoints in the middle of phase 2 ((n + 1/4) T,
+n = 12, 28, 44, ...: every CK_EVERY = 16 cycles), each segment a run of its own from the one
+before's end (its node voltages, written there by ngspice's wrnodev, as .ic lines; the clock and
+RSTN in absolute time: benches/tetdrift_tb.inc's tck0) to the next checkpoint, with no pause
+inside (benches/runseg.inc). A segment that stops is run again from its own start a level up the
+ladder of settings, and so is a segment in which a cycle's x1 step does not follow the bit that
+drives it (check_segment: a wrong cycle, below); the segment after it goes back to level 0:
 
     level 0: the deck's own (benches/tetdrift_tb.inc: reltol 1e-4, trtol 40, 50 ns limit);
     level 1: reltol 1e-4, trtol 7, 20 ns (the reference's);   level 2: the same with a 10 ns limit.
-Every level keeps reltol 1e-4: a rescue segment at reltol 3e-4 (the level 2 of the first ladder)
-started from a checkpoint left the comparator's latch in a wrong state at each of its pauses
-(docs/notes/transient-cost.md).
 
-A segment that stops goes on from its last checkpoint at level 1 or, if it stopped before passing
-one, from its own start a level higher; every segment after the first stop runs to the end at the
-level it starts with. (A first version handed back to level 0 after two checkpoints; at trtol 40
-and looser, a level-0 segment started from a checkpoint left the comparator's SR latch in a wrong
-state at many of its later pauses, in runs of this deck outside signoff; the one reference run at
-trtol 7 that went on from checkpoints, five times, shows no such cycle:
-docs/notes/transient-cost.md.) The run fails when a segment stops at the last level, when ngspice
-reports any other error, or after 60 segments.
+Until review D9 a segment ran on past its checkpoints, pausing at each (`stop when`, `resume`) to
+write it, and went on from the last one after a stop. In segments started from a checkpoint the
+first step after some pauses flipped the comparator's SR latch, so that the DAC of that cycle took
+the opposite of the bit on BS (x1 stepped the wrong way), at every setting tried (trtol 7 to 200,
+reltol 1e-4 and 3e-4); segments from t = 0 showed none in the runs looked at
+(docs/notes/checkpoint-pause.md). So no segment pauses any more, and every run counts the cycles
+whose x1 step does not follow the bit that drives it (wrong_cycles, a row at 0). At the deck's
+settings (trtol 40) a run without pauses still took one such cycle (make modulator at sf, 1.08 V,
+0 C: one step of 1 ns over the whole of CLK's rising edge, accepted by the truncation-error check,
+set the SR latch's next state before P2D fell; the note), so each segment's cycles are checked as
+it ends and a segment with a wrong cycle is run again a level up; a wrong cycle that the last level
+still takes stays in the run and in its count. The figures restarts (segments that stopped) and
+redone_segments (segments run again for a wrong cycle) say what each run needed.
+The run fails when a segment stops at the last level, when ngspice reports any other error, or
+after 60 segments.
 With reference=True level 0 is reltol 1e-4, trtol 7 with 20 ns whatever the deck's settings are
 (the reference of the accuracy check).
 
@@ -45,9 +52,14 @@ T = 1 / 512e3
 NCYC = 288                                 # cycles after release in mod_dc.sp and testmode.sp
 TEND = (9 + NCYC) * T + 10e-9              # tetdrift_tb.inc's tend
 T0, T1 = 41 * T, 297 * T                   # the window: cycles 33-288 after release
+FS_V = 0.5                                 # full scale, V differential (specification)
+A1 = 0.125                                 # x1's step per FS of input: 2 Cs / Ci1 x FS_V (architecture)
+U_MOD_DC = 0.25                            # mod_dc.sp's input, FS (vin = 0.125 V)
+STEP_TOL = 0.01                            # V: a wrong cycle's x1 step is 0.125-0.25 V off (wrong_cycles)
 LADDER = [None, ("1e-4", "7", "20n"), ("1e-4", "7", "10n")]
 REFERENCE = [("1e-4", "7", "20n"), ("1e-4", "7", "10n"), ("1e-4", "7", "5n")]
 MAX_SEGMENTS = 60
+CK_FIRST, CK_EVERY = 12, 16                # checkpoints at (n + 1/4) T, n = 12, 28, 44, ...
 STOP = "Timestep too small"
 # ngspice lines that void a run (a stop is handled by the next segment, so it is not among them)
 FATAL = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Unable to open|no such vector|singular matrix", re.I)
@@ -102,7 +114,7 @@ def run_segment(folder, lines, env):
     the first checkpoint's pause; that is taken as the stop it is. Any other error fails the run."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "seg.sp").write_text("\n".join(lines + [".end"]) + "\n")
-    for stale in ("seg.txt", "cka.ic", "ckb.ic"):
+    for stale in ("seg.txt", "ck.ic"):
         (folder / stale).unlink(missing_ok=True)
     # ngspice's messages (stderr) would cut into the printed lines (stdout) in one file: two files
     with open(folder / "seg.log", "w") as out, open(folder / "seg.err", "w") as err:
@@ -120,17 +132,14 @@ def run_segment(folder, lines, env):
     return text, STOP in both
 
 
-def checkpoint_file(where, start, when):
-    """The file (cka.ic or ckb.ic) of the segment in `where` that holds the checkpoint at `when`.
-
-    wrnodev heads it with the time relative to the segment's start (six digits)."""
-    for name in ("cka.ic", "ckb.ic"):
-        path = where / name
-        if path.exists():
-            found = re.search(r"Recorded at simulation time:\s*(\S+)", path.read_text()[:400])
-            if found and abs(start + float(found[1]) - when) < 1e-9 + 1e-5 * when:
-                return path
-    raise RunFailed(f"no checkpoint file in {where} holds the checkpoint at {when:g} s")
+def checkpoints():
+    """The checkpoint times (absolute): (n + 1/4) T for n = CK_FIRST, CK_FIRST + CK_EVERY, ... before
+    the run's end, the middle of phase 2 (CLK low, nothing switching)."""
+    times, n = [], CK_FIRST
+    while (n + 0.25) * T < TEND - T:
+        times.append((n + 0.25) * T)
+        n += CK_EVERY
+    return times
 
 
 def run(deck, folder, head, params, env, reference=False, note=print):
@@ -143,15 +152,19 @@ def run(deck, folder, head, params, env, reference=False, note=print):
     start, checkpoint, level = 0.0, None, 0
     pieces, notes = [], []
     total = dict.fromkeys(costs.COUNTS, 0)
+    marks = checkpoints()
+    stops = redone = 0
     while True:
         if len(pieces) >= MAX_SEGMENTS:
             raise RunFailed(f"{MAX_SEGMENTS} segments did not reach the end (see {folder})")
+        ahead = [t for t in marks if t > start + 1e-9]
+        target = ahead[0] if ahead else None            # None: to the run's end
         where = folder / f"seg{len(pieces) + 1:02d}"
         lines = [f"* {deck}, segment {len(pieces) + 1}: written by benches/modseg.py"] + head
         lines.append(f'.include "{ROOT / "benches" / (deck + ".sp")}"')
         if checkpoint:
             lines.append(f'.include "{checkpoint}"')
-        lines.append(f".param tck0={start!r} tseg=1.0")
+        lines.append(f".param tck0={start!r} tseg={target!r}" if target else f".param tck0={start!r} tseg=1.0")
         if ladder[level]:
             reltol, trtol, tmax = ladder[level]
             lines += [f".option reltol={reltol} trtol={trtol}", f".param tmax={tmax}"]
@@ -160,48 +173,72 @@ def run(deck, folder, head, params, env, reference=False, note=print):
         counts = last_counts(text, where / "seg.log")
         for key in total:
             total[key] += counts[key]
-        stops = [float(v) for v in re.findall(r"(?m)^ck_abs\s*=\s*(\S+)\s*$", text)]
         ends = re.findall(r"(?m)^seg_end_abs\s*=\s*(\S+)\s*$", text)
         if len(ends) != 1:
             raise RunFailed(f"the segment printed no seg_end_abs (see {where / 'seg.log'})")
         end = float(ends[0])
-        data = read_data(where / "seg.txt")
+        goal = target if target else TEND
+        stopped = stopped or end < goal - 1e-9
         settings = "the deck's" if not ladder[level] else "reltol {}, trtol {}, {} limit".format(*ladder[level])
         notes.append(f"segment {len(pieces) + 1}: {start * 1e6:.3f}-{end * 1e6:.3f} us, level {level} ({settings}), "
                      f"{'stopped' if stopped else 'ran'}, {counts['iterations']} iterations")
         note(notes[-1])
-        if not stopped and end >= TEND - 1e-9:
-            pieces.append((start, float("inf"), data))
-            break
-        if not stopped and not stops:
-            raise RunFailed(f"a segment ended at {end:g} s without a stop or a checkpoint (see {where / 'seg.log'})")
-        if stopped and stops and stops[-1] >= end - 1e-15:
-            # the stop came on the step right after this checkpoint's point: not a pause (runseg.inc)
-            stops = stops[:-1]
-        progress = bool(stops) and stops[-1] > start + 1e-12
-        if stopped and not progress:
+        if stopped:
+            # nothing of a stopped segment is kept: the same stretch again, a level higher
+            stops += 1
             level += 1
             if level >= len(ladder):
                 raise RunFailed(f"the transient stopped at every level from {start:g} s (see {folder})")
-            pieces.append((start, start, data))      # nothing of it is kept
+            pieces.append((start, start, {}))
             continue
-        pieces.append((start, stops[-1], data))
-        checkpoint = checkpoint_file(where, start, stops[-1])
-        start, level = stops[-1], max(level, 1)
+        data = read_data(where / "seg.txt")
+        wrong = check_segment(pieces, data, start, INPUT_FS[deck])
+        if wrong and level + 1 < len(ladder):
+            # a cycle whose x1 step does not follow its bit: the same stretch again a level up
+            notes.append(f"segment {len(pieces) + 1}: wrong cycles {', '.join(map(str, wrong))}: "
+                         "run again a level up")
+            note(notes[-1])
+            level += 1
+            redone += 1
+            pieces.append((start, start, {}))
+            continue
+        if not target:
+            pieces.append((start, float("inf"), data))
+            break
+        pieces.append((start, end, data))
+        checkpoint = (where / "ck.ic").resolve()
+        if not checkpoint.exists():
+            raise RunFailed(f"the segment wrote no checkpoint at {end:g} s (see {where})")
+        start, level = end, 0
     joined = join(pieces)
     cycles = TEND / T
     figures = {"iter_per_cycle": total["iterations"] / cycles, "points_per_cycle": total["accepted"] / cycles,
                "rejected_per_cycle": total["rejected"] / cycles}
     figures["cycles"] = TEND / T
     figures["segments"] = len(pieces)
-    figures["restarts"] = len(pieces) - 1
+    figures["restarts"] = stops
+    figures["redone_segments"] = redone
     measured, bits = MEASURES[deck](joined)
     figures.update(measured)
     return figures, bits, notes
 
 
-def join(pieces):
-    """The segments' vectors end to end in absolute time: each from its start up to the next's."""
+def check_segment(pieces, data, start, u_fs):
+    """The wrong cycles (wrong_cycles) among those that end inside the segment just run, which
+    starts at `start` with `data`, on the run joined so far (the cycle that holds the segment's
+    start is judged here: its step ends in this segment)."""
+    joined = join(pieces + [(start, float("inf"), data)], partial=True)
+    last = int((joined["time"][-1] + 2e-9) / T) - 9      # the last cycle whose end lies in the data
+    if last < 1:
+        return []
+    bits = [0] + read_bits(joined, 1, last)             # D = 0 until the first strobe (review C2)
+    x1 = x1_ends(joined, last)
+    return [k for k in wrong_cycles(bits, x1, u_fs) if (9 + k) * T > start]
+
+
+def join(pieces, partial=False):
+    """The segments' vectors end to end in absolute time: each from its start up to the next's
+    (the run so far where partial, else to the run's end)."""
     names = None
     joined = {}
     for start, stop, data in pieces:
@@ -221,7 +258,7 @@ def join(pieces):
             joined["time"].append(t_abs)
             for name in names[1:]:
                 joined[name].append(data[name][i])
-    if not joined or joined["time"][-1] < TEND - 1e-9:
+    if not joined or (not partial and joined["time"][-1] < TEND - 1e-9):
         raise RunFailed("the joined run does not reach the end")
     return joined
 
@@ -256,16 +293,73 @@ def average(data, values, start, stop):
     return area / (stop - start)
 
 
+def read_bits(data, first, last):
+    """BS read just before CLK's fall at the end of each cycle first..last after release (1 = +FS)."""
+    half = vector(data, "vdd")[0] / 2
+    return [1 if at(data, "bs", (9 + k) * T - 2e-9) > half else 0 for k in range(first, last + 1)]
+
+
+def x1_ends(data, last):
+    """x1 = OTA1's OUTP - OUTN at the end of each cycle 0..last after release (5 ns before CLK's
+    fall, in phase 1, where OTA1's output holds; cycle 0 ends at the release itself)."""
+    p, n = vector(data, "xdut.x1p"), vector(data, "xdut.x1n")
+    series = dict(data, x1d=[a - b for a, b in zip(p, n)])
+    return [at(series, "x1d", (9 + k) * T - 5e-9) for k in range(0, last + 1)]
+
+
+def corrected_mean(bits, x1_start, x1_end):
+    """The state-corrected mean input, FS (review D1, D2; architecture, the offset reading).
+
+    bits: the decisions (0/1) that drive x1's updates over the window, in order; x1_start, x1_end:
+    x1 (V, differential) before the first and after the last of those updates. Each update of the
+    delaying first integrator is x1 <- x1 + A1 (u - y), so sum(y) = n u - (x1_end - x1_start) / A1
+    and u = mean(y) + (x1_end - x1_start) / (A1 n) exactly, whatever the state at the window's ends.
+    Alignment (ip/ctrl.spice): the decision of strobe k (P1 after CLK's rise in cycle k, on BS at
+    cycle k's end) selects the DAC on P2D in phase 2 of cycle k + 1, so x1's updates over cycles
+    33-288 are driven by the bits of cycles 32-287, and x1 is read at the ends of cycles 32 and 288."""
+    n = len(bits)
+    return (2 * sum(bits) - n) / n + (x1_end - x1_start) / (A1 * n)
+
+
+def wrong_cycles(bits, x1, u_fs):
+    """Cycles whose x1 step does not follow the bit that drives it (review D9).
+
+    bits[k] is cycle k's decision for k = 1..len(bits) - 1 (bits[0]: the D held through reset, 0),
+    x1[k] x1 at cycle k's end (k = 0 at the release); the step of cycle k, x1[k] - x1[k-1], is
+    A1 (u - y[k-1]) for the input u (FS) and the previous decision y = +-1. A step more than
+    STEP_TOL off that is a wrong cycle: a DAC that took the other reference (250 mV off at 0.25 FS)
+    or a half-set latch (about half of it). Returns the list of wrong cycles."""
+    wrong = []
+    for k in range(1, len(x1)):
+        expected = A1 * (u_fs - (1 if bits[k - 1] else -1))
+        if abs(x1[k] - x1[k - 1] - expected) > STEP_TOL:
+            wrong.append(k)
+    return wrong
+
+
 def bitstream(data):
     """BS read just before CLK's fall at the end of each cycle 33..288 after release, coded +1/-1."""
-    half = vector(data, "vdd")[0] / 2
-    bits = [1 if at(data, "bs", (9 + k) * T - 2e-9) > half else 0 for k in range(33, 289)]
+    bits = read_bits(data, 33, 288)
     ones = sum(bits)
     return {"ones": ones, "mean": (2 * ones - 256) / 256}, bits
 
 
+def exact(data, u_fs):
+    """The corrected mean over the window and the wrong-cycle count of a run whose input is u_fs."""
+    all_bits = [0] + read_bits(data, 1, NCYC)          # D = 0 until the first strobe (review C2)
+    x1 = x1_ends(data, NCYC)
+    figures = {"mean_exact": corrected_mean(all_bits[32:288], x1[32], x1[288])}
+    wrong = wrong_cycles(all_bits, x1, u_fs)
+    figures["wrong_cycles"] = len(wrong)
+    figures["first_wrong_cycle"] = wrong[0] if wrong else 0
+    return figures
+
+
 def measure_mod_dc(data):
     figures, bits = bitstream(data)
+    figures.update(exact(data, U_MOD_DC))
+    # the modulator's DC gain error at 0.25 FS from the corrected mean (its offset included)
+    figures["gain_err_pct"] = (figures["mean_exact"] / U_MOD_DC - 1) * 100
     supplies = [("vdd", "vdd#branch"), ("vrefp", "vrefp#branch"), ("vcmi", "vcmi#branch"), ("vocm", "vocm#branch")]
     power = [-sum(vector(data, v)[i] * vector(data, b)[i] for v, b in supplies) for i in range(len(data["time"]))]
     figures["p_uw"] = average(data, power, T0, T1) * 1e6
@@ -285,6 +379,9 @@ def measure_mod_dc(data):
 
 def measure_testmode(data):
     figures, bits = bitstream(data)
+    figures.update(exact(data, 0.0))
+    # the input-referred offset that test mode reads: the corrected mean in volts (FS = 0.5 V)
+    figures["vos_uv"] = figures["mean_exact"] * FS_V * 1e6
     when = T1 - 2e-9        # 2 ns before the CLK fall that ends phase 1 of cycle 288
     vtst = at(data, "vtst", when)
     figures["tm_ap_mv"] = (at(data, "xdut.ap", when) - vtst) * 1e3
@@ -294,3 +391,4 @@ def measure_testmode(data):
 
 
 MEASURES = {"mod_dc": measure_mod_dc, "testmode": measure_testmode}
+INPUT_FS = {"mod_dc": U_MOD_DC, "testmode": 0.0}    # the input each deck converts, FS

@@ -61,16 +61,22 @@ XB vdd 0 ib1 ib2 bias
 XD2 ib2 ib2 vdd vdd sg13_lv_pmos w=45u l=10u ng=5
 XI1 vdd 0 ap an vrefp vrefn vcmi vocm p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb sh shb
 + rst rstb ib1 outp outn integ1
+* Capacitor-only nodes start where reset and phase 1 put them (as in benches/integ1_tb.inc): at
+* t = 0 every phase is low, so SP, SN, the Cs and Cr bottoms and cmfb1's refresh caps (bottoms BP,
+* BN at VOCM; tops TP, TN about VBCM, 0.30-0.32 V at tt, ss_cold and ff_hot) hang on open switches
+* only. The transient's operating point holds these values; a separate op does not (it ignores
+* .ic), and failed Newton, gmin and source stepping at tt and ss_cold, so isink_tail is read from
+* the transient's first point, the same operating point (docs/notes/op-fallback.md).
 .ic v(xi1.gp)=0.2 v(xi1.gn)=0.2 v(xi1.sp)=0.2 v(xi1.sn)=0.2 v(outp)={vdd/2} v(outn)={vdd/2}
-+ v(xi1.crpb)=0.5 v(xi1.crnb)=0.5
++ v(xi1.crpb)=0.5 v(xi1.crnb)=0.5 v(xi1.cspb)={vdd/2 - 0.25} v(xi1.csnb)={vdd/2 + 0.25}
++ v(xi1.xcmfb.bp)={vdd/2} v(xi1.xcmfb.bn)={vdd/2} v(xi1.xcmfb.tp)=0.3 v(xi1.xcmfb.tn)=0.3
 .control
-op
-let rs = @n.xi1.xota.xm3.nsg13_lv_nmos[ids] / @n.xi1.xota.xmt.nsg13_lv_pmos[ids]
-set rs_s = $&rs
-save outp outn vocm
+save outp outn vocm @n.xi1.xota.xm3.nsg13_lv_nmos[ids] @n.xi1.xota.xmt.nsg13_lv_pmos[ids]
 * times (control lines take numbers): tst = t0 + 2.5 T = 4892.8125 ns, tstop = t0 + 3 T + 5 ns
 * = 5874.375 ns, te = tst + T/2 - tadv - tgap - 1 ns = 5860.875 ns
 tran 0.2n 5874.375n 0 1n
+* isink_tail at the operating point (t = 0: reset held)
+let rs = @n.xi1.xota.xm3.nsg13_lv_nmos[ids][0] / @n.xi1.xota.xmt.nsg13_lv_pmos[ids][0]
 let vod = v(outp) - v(outn)
 let vcm = (v(outp) + v(outn))/2 - v(vocm)
 let t2 = 4892.8125e-9
@@ -94,7 +100,7 @@ echo "settle_err = $&settle_err"
 echo "slew_vus = $&slew_vus"
 echo "step_v = $&step_v"
 echo "t_1e3_ns = $&t_1e3_ns"
-echo "isink_tail = $rs_s"
+echo "isink_tail = $&rs"
 echo "cm_err_mv = $&cm_err_mv"
 .endc
 .end

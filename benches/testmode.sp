@@ -10,7 +10,7 @@
 * Integration settings and the step limit tmax: benches/tetdrift_tb.inc.
 .tran 5n {tstop} 0 {tmax}
 .control
-save bs vdd clk vtst xdut.ap xdut.an
+save bs vdd clk vtst xdut.ap xdut.an xdut.x1p xdut.x1n
 .endc
 .include runseg.inc
 .end

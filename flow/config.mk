@@ -36,4 +36,8 @@ export TNS_END_PERCENT = 100
 
 # Area mapping in ABC: at 512 kHz the speed script only adds cells.
 export ABC_AREA = 1
+# Metal fill (the platform's fill.json), in the core only. The platform deck judges the block's
+# global densities like a chip's; benches/flow.py runs flow/fill.py on the merged GDS before the
+# flow's DRC, which adds Activ and GatPoly filler in the ring around the core and metal filler where
+# this fill leaves room (docs/notes/sinc3-drc-density.md).
 export USE_FILL = 1

@@ -1,8 +1,12 @@
 // tb_model: runs model/tetdrift_model.sv for the model bench (benches/model.py). The bench writes
-// params.svh beside the run (the corner's block parameters, the stimulus, the seed) and reads
-// bits.txt (one decision a line, 1 = +FS) and the lines this prints. Stimulus: P_MODE 0, a sine
-// of amplitude P_AMP (V, differential) at P_FIN; P_MODE 1, the DC input P_VDC from the state at
-// release P_X1_0, P_X2_0 (the transistor run's, review R6). P_N cycles after release.
+// params.svh beside the run (the corner's block parameters, or the ideal ones, the stimulus, the
+// seed) and reads bits.txt (one decision a line, 1 = +FS) and the lines this prints. Stimulus:
+// P_MODE 0, a sine of amplitude P_AMP (V, differential) at P_FIN (the SNDR runs); P_MODE 1, the
+// DC input P_VDC from the state at release P_X1_0, P_X2_0 (the transistor run's for the match,
+// review R6; zero for the alignment check). P_N cycles after release.
+// Alignment: line k of bits.txt is cycle k's decision (cycle k integrates with decision k - 1,
+// then strobes), and x1_32, x1_288 are x1 after cycles 32 and 288, so the updates of cycles
+// 33-288 are driven by lines 32-287: the window of the corrected mean (benches/model.py).
 `include "params.svh"
 module tb_model;
     tetdrift_model #(.CP(P_CP), .T2(P_T2), .SR(P_SR), .TAU(P_TAU), .VLIM1(P_VLIM1), .VN_RMS(P_VN_RMS),

@@ -8,7 +8,7 @@
 //   after release: D = 0, review C2):
 //     x1 <- settle( p1(x1) x1 + g1(x1) [ (2 Cs/Ci1) (u + vos1 + e[k]) - (Cr VR / Ci1) y ] )
 //     x2 <- x2 + (Cs2/Ci2) x1_held - (Cr2 VR / Ci2) y        (x1_held: x1 sampled in phase 1)
-//   strobe k:  y <- sign(x2 + vos_cmp)
+//   strobe k:  y <- +1 if x2 > vos_cmp, else -1
 //
 // with, for OTA1 (from the block simulations at the corner, benches/model.py):
 //   A(v)       DC gain at per-side output v (table GAIN_V, GAIN_DB: .op points of benches/model_gain.sp);
@@ -19,10 +19,20 @@
 //              |d| <= SR TAU, else slewing at SR first (SR, TAU from benches/ota1_settle.sp);
 //   limits     x1 held within +-2 VLIM1 (the per-side swing where the gain table ends);
 //   e[k]       input-referred noise, white, sigma = VN_RMS sqrt(OSR) per sample (the noise
-//              bench's in-band rms at 125 C, kT/C, OTA 1/f and folded white, taken as white);
-//   vos1, vos_cmp  OTA1's input offset and the comparator's offset.
+//              bench's in-band rms at 125 C, kT/C, OTA 1/f and folded white, taken as white:
+//              a long average, as the tester's reading, sees the 1/f part shrink as white noise
+//              does, which OTA1's does not: docs/notes/model.md);
+//   vos1       the first integrator's input offset: the input (V, differential, the sign of u)
+//              that it integrates when its input is zero; benches/integ1_offset.sp's vos_uv is
+//              defined so (its drift per cycle over its charge gain per volt of AP - AN), and
+//              test mode reads it: the bitstream's mean is (u + vos1) / FS;
+//   vos_cmp    the comparator's trip point: the x2 (X2P - X2N, the comparator's INP - INN) above
+//              which it decides +1; benches/cmp_offset.sp's vos_mv is defined so (the mean of its
+//              up and down trip points in INP - INN, Q = 1 above). An offset-free comparator has 0.
 // OTA2 and the second integrator are ideal here: their errors are shaped by the first
 // integrator's gain (first-order shaping in band).
+// Benches: model/tb_model.sv (SNDR, the match, the alignment check) and model/tb_tester.sv (the
+// tester's offset reading through rtl/sinc3.sv, which calls restart() between its readings).
 module tetdrift_model #(
     parameter real CS = 2.0e-12,        // per side, F (ip/caps1.spice)
     parameter real CR = 2.0e-12,
@@ -45,12 +55,11 @@ module tetdrift_model #(
     parameter real GAIN_DB [NG] = '{200.0, 200.0},
     parameter integer SEED = 1
 );
-    real x1, x2, y;
-    integer seed;
-
-    initial begin
-        x1 = 0.0; x2 = 0.0; y = -1.0; seed = SEED;
-    end
+    // The state, the offset and the seed start in their declarations, which take effect before
+    // any initial block runs, so a bench's call of start() or restart() at time 0 is never undone.
+    real x1 = 0.0, x2 = 0.0, y = -1.0;
+    real vos1 = VOS1;                   // a variable, so that restart() can set another offset
+    integer seed = SEED;
 
     // DC gain (V/V) at per-side output v, linear in dB between the table's points
     function automatic real gain(input real v);
@@ -94,19 +103,25 @@ module tetdrift_model #(
         x1_held = x1;
         e = (VN_RMS > 0.0) ? VN_RMS * $sqrt(OSR) * normal() : 0.0;
         csum = CS + CR + CP;
-        target = x1 + (2.0 * CS / CI1) * (u + VOS1 + e) - (CR * VR / CI1) * y;
+        target = x1 + (2.0 * CS / CI1) * (u + vos1 + e) - (CR * VR / CI1) * y;
         a = gain(clamp(target, 2.0 * VLIM1) / 2.0);
         p1 = (1.0 + 1.0 / a) / (1.0 + (1.0 + csum / CI1) / a);
         g1 = 1.0 / (1.0 + (1.0 + csum / CI1) / a);
-        target = p1 * x1 + g1 * ((2.0 * CS / CI1) * (u + VOS1 + e) - (CR * VR / CI1) * y);
+        target = p1 * x1 + g1 * ((2.0 * CS / CI1) * (u + vos1 + e) - (CR * VR / CI1) * y);
         x1 = clamp(x1 + (target - x1) * (1.0 - eps(target - x1)), 2.0 * VLIM1);
         x2 = x2 + (CS2 / CI2) * x1_held - (CR2 * VR / CI2) * y;
-        y = (x2 + VOS_CMP > 0.0) ? 1.0 : -1.0;
+        y = (x2 > VOS_CMP) ? 1.0 : -1.0;
         y_out = y;
     endtask
 
     // the state at release (for the match with a transistor run, review R6)
     task automatic start(input real x1_0, input real x2_0, input real y_0);
         x1 = x1_0; x2 = x2_0; y = y_0;
+    endtask
+
+    // a new run from reset (zero state, D = 0) with another input offset and noise seed (the
+    // tester's readings, model/tb_tester.sv)
+    task automatic restart(input real vos1_new, input integer seed_new);
+        x1 = 0.0; x2 = 0.0; y = -1.0; vos1 = vos1_new; seed = seed_new;
     endtask
 endmodule

@@ -14,7 +14,7 @@
 // than 512 samples), the third is the first whose 766 taps all lie after the flush. `valid` rises
 // with the third word after a flush and stays high until the next flush.
 //
-// Latency after a flush (the bench and rtl/tester_read.py count on it):
+// Latency after a flush (the bench and model/tb_tester.sv count on it):
 //   RSTN rising between two falls: the first sample counted is at the third fall after it
 //     (two-stage release synchroniser; RSTN is released on CLK's fall in the modulator's benches,
 //     which this keeps out of a recovery race).

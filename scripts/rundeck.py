@@ -140,6 +140,11 @@ def main():
                                         args.reference)
             print(f"modulator at {process}, {vdd:g} V, {temp:g} C (res {res}, cap {cap}), 0.25 FS DC input:")
             print(f"  bitstream mean  {figures['mean']:+.4f} FS (0.25 applied; cycles 33-288 after release)")
+            print(f"  corrected mean  {figures['mean_exact']:+.6f} FS (bits 32-287 and x1's change over the window; "
+                  f"DC gain error {figures['gain_err_pct']:+.3f} %)")
+            print(f"  wrong cycles    {figures['wrong_cycles']}"
+                  + (f" (first: cycle {figures['first_wrong_cycle']})" if figures['wrong_cycles'] else "")
+                  + " (x1 steps that do not follow the bit that drives them)")
             print(f"  power           {figures.get('p_uw', float('nan')):.1f} uW")
             print(f"  cost            {figures['iter_per_cycle']:.0f} Newton iterations and "
                   f"{figures['points_per_cycle']:.0f} accepted timepoints a cycle, "
@@ -153,7 +158,11 @@ def main():
                 results = [job.result() for job in jobs]
             print(f"test mode at {process}, {vdd:g} V, {temp:g} C (res {res}, cap {cap}): bitstream mean, cycles 33-288")
             print("  " + "".join(f"{'VCM=' + format(level, 'g') + ' V':>14}" for level in levels))
-            print("  " + "".join(f"{figures['mean']:>+14.4f}" for figures, _, _ in results))
+            print("  " + "".join(f"{figures['mean']:>+14.4f}" for figures, _, _ in results) + "   (bitstream mean, FS)")
+            print("  " + "".join(f"{figures['vos_uv']:>+11.1f} uV" for figures, _, _ in results)
+                  + "   (offset from the corrected mean)")
+            print("  " + "".join(f"{figures['wrong_cycles']:>14d}" for figures, _, _ in results)
+                  + "   (wrong cycles)")
             print("  " + "".join(f"{figures['iter_per_cycle']:>10.0f} it/c" for figures, _, _ in results)
                   + "   (Newton iterations a cycle)")
             print(f"  elapsed {max(e for _, e, _ in results):.0f} s (runs side by side)")

@@ -1,8 +1,9 @@
 """The drift tool (tetdrift/) on stress tables and field logs written here, with answers worked out
 in each test from the power law dVth = K t^n (n = 0.16) and the equivalent-stress-time rule, at
 grid points where the table's K is exact: constant stress, both stress orders, both signs of the
-initial offset against the drift, the bound, missing supply and temperature, missing or backward
-time, non-numbers, points outside the grid, a fit from later readings; and property-based cases
+initial offset against the drift, the bound, missing supply and temperature (a missing temperature
+between, before and after logged ones), the last entry's conditions not counting, missing or
+backward time, non-numbers, points outside the grid, a fit from later readings; and property-based cases
 (hypothesis) over malformed logs: every log gives a result with one line an entry, or a clean
 error naming a line, never a crash."""
 import math
@@ -64,6 +65,30 @@ def log(tmp_path, rows, name="log.csv", head="time_h,vdd_v,temp_c,offset_uv"):
 def ten_years_of(table, tmp_path, rows):
     points, ten, _ = run(table, read(log(tmp_path, rows), table))
     return points, ten
+
+
+def work_sum(r, steps):
+    """W = sum K^(1/n) dt over steps (vdd, temp_c, hours) at constant stress each: S = W^n."""
+    return sum(k_law(r, v, temp) ** (1 / N) * h * 3600 for v, temp, h in steps)
+
+
+def dvos_after(steps, gain=-1.0):
+    """dVos (uV) after the steps: gain (S_inp - S_inn), r = 1.1 and 1.0."""
+    return gain * (work_sum(1.1, steps) ** N - work_sum(1.0, steps) ** N) * 1e3
+
+
+def dvos_ten_years(steps, gain=-1.0):
+    """dVos (uV) at ten years of the steps repeated from t = 0 (the last period cut short)."""
+    period = sum(h for _, _, h in steps) * 3600
+    whole = int(TEN_YEARS_S // period)
+    left = TEN_YEARS_S - whole * period
+    tail = []
+    for v, temp, h in steps:
+        dt = min(h * 3600, left)
+        tail.append((v, temp, dt / 3600))
+        left -= dt
+    w = {r: whole * work_sum(r, steps) + work_sum(r, tail) for r in (1.1, 1.0)}
+    return gain * (w[1.1] ** N - w[1.0] ** N) * 1e3
 
 
 # -- known answers --------------------------------------------------------------------------------
@@ -150,6 +175,77 @@ def test_missing_temperature_filled_with_the_worst_point(table, tmp_path):
     explicit, _ = ten_years_of(table, tmp_path, ["0,1.32,125,0", "100,1.2,27,"])
     assert points[1].dvos_uv == pytest.approx(explicit[1].dvos_uv, rel=1e-12)
     assert any("temp_c missing" in f for f in points[0].flags)
+
+
+@pytest.mark.parametrize("before, after, fill", [
+    (135.0, 110.0, 135.0),      # the hotter neighbour before the gap (review D6's case)
+    (110.0, 140.0, 140.0),      # the hotter neighbour after it
+    (90.0, 100.0, 125.0),       # both cooler than the grid's worst point: 125 C
+])
+def test_missing_temperature_between_logged_ones(table, tmp_path, before, after, fill):
+    rows = ["0,1.26,60,0", "10,1.26,%g," % before, "12,1.26,,", "14,1.26,%g," % after, "20,1.26,60,"]
+    entries = read(log(tmp_path, rows), table)
+    assert entries[2].temp_c == fill
+    assert any(f.startswith("temp_c missing: filled with %g," % fill) for f in entries[2].flags)
+    points, _, _ = run(table, entries)
+    steps = [(1.26, 60, 10), (1.26, before, 2), (1.26, fill, 2), (1.26, after, 6)]
+    assert points[3].dvos_uv == pytest.approx(dvos_after(steps[:3]), rel=1e-9)
+    assert points[4].dvos_uv == pytest.approx(dvos_after(steps), rel=1e-9)
+    if fill != 125.0:                   # the grid's 125 C alone would read less drift
+        low = [(1.26, 60, 10), (1.26, before, 2), (1.26, 125, 2), (1.26, after, 6)]
+        assert abs(points[4].dvos_uv) > abs(dvos_after(low)) * (1 + 1e-6)
+
+
+def test_missing_temperatures_in_a_row_take_the_logged_neighbours(table, tmp_path):
+    rows = ["0,1.26,140,0", "10,1.26,,", "12,1.26,,", "14,1.26,100,", "20,1.26,100,"]
+    entries = read(log(tmp_path, rows), table)
+    assert [e.temp_c for e in entries] == [140, 140, 140, 100, 100]
+    points, _, _ = run(table, entries)
+    steps = [(1.26, 140, 10), (1.26, 140, 2), (1.26, 140, 2), (1.26, 100, 6)]
+    assert points[4].dvos_uv == pytest.approx(dvos_after(steps), rel=1e-9)
+
+
+@pytest.mark.parametrize("nxt, fill", [(140.0, 140.0), (100.0, 125.0)])
+def test_missing_temperature_at_the_first_entry(table, tmp_path, nxt, fill):
+    rows = ["0,1.26,,0", "10,1.26,%g," % nxt, "20,1.26,100,", "30,1.26,100,"]
+    entries = read(log(tmp_path, rows), table)
+    assert entries[0].temp_c == fill                  # no entry before: the one after and 125 C
+    assert any("temp_c missing" in f for f in entries[0].flags)
+    points, ten, _ = run(table, entries)
+    steps = [(1.26, fill, 10), (1.26, nxt, 10), (1.26, 100, 10)]
+    assert points[1].dvos_uv == pytest.approx(dvos_after(steps[:1]), rel=1e-9)
+    assert points[3].dvos_uv == pytest.approx(dvos_after(steps), rel=1e-9)
+    assert ten.dvos_uv == pytest.approx(dvos_ten_years(steps), rel=1e-9)
+
+
+def test_missing_temperature_at_the_last_entry(table, tmp_path):
+    rows = ["0,1.26,100,0", "10,1.26,140,", "20,1.26,,"]
+    entries = read(log(tmp_path, rows), table)
+    assert entries[2].temp_c == 140.0                 # no entry after: the one before and 125 C
+    assert any("temp_c missing" in f for f in entries[2].flags)
+    points, ten, _ = run(table, entries)
+    # the last entry's interval is zero: the fill is flagged but never counts
+    steps = [(1.26, 100, 10), (1.26, 140, 10)]
+    assert points[2].dvos_uv == pytest.approx(dvos_after(steps), rel=1e-9)
+    assert ten.dvos_uv == pytest.approx(dvos_ten_years(steps), rel=1e-9)
+
+
+@pytest.mark.parametrize("last", ["20,1.32,150,", "20,0,30,", "20,1.08,0,", "20,,,"])
+def test_last_entry_conditions_never_count(table, tmp_path, last):
+    rows = ["0,1.26,100,0", "10,1.32,125,", last]
+    points, ten = ten_years_of(table, tmp_path, rows)
+    steps = [(1.26, 100, 10), (1.32, 125, 10)]
+    assert points[1].dvos_uv == pytest.approx(dvos_after(steps[:1]), rel=1e-9)
+    assert points[2].dvos_uv == pytest.approx(dvos_after(steps), rel=1e-9)
+    # ten years: the 20 h profile (first entry to last) repeated, the last entry's conditions in
+    # no period, nor its flags in the profile's
+    assert ten.dvos_uv == pytest.approx(dvos_ten_years(steps), rel=1e-9)
+    assert ten.flags == []
+
+
+def test_one_entry_is_constant_stress_at_its_conditions(table, tmp_path):
+    _, ten = ten_years_of(table, tmp_path, ["0,1.26,100,0"])
+    assert ten.dvos_uv == pytest.approx(dvos_after([(1.26, 100, TEN_YEARS_S / 3600)]), rel=1e-9)
 
 
 def test_temperature_above_the_grid(table):

@@ -1,4 +1,19 @@
-"""make drift LOG=field.csv: the offset at each log entry and at ten years (see drift.py)."""
+"""make drift LOG=field.csv: the offset at each log entry and at ten years (see drift.py).
+
+Rules of the log (tetdrift/fieldlog.py, tetdrift/table.py):
+  - each entry's supply and temperature hold from its time until the next entry's time, so the
+    last entry's interval is zero and its conditions never count, at its own time or in the ten
+    years (the logged profile repeated, from the first entry's time to the last's): the last
+    entry closes the log. A log of one entry is ten years of constant stress at its conditions;
+  - a missing supply is filled with the stress table's worst grid point's, and flagged;
+  - a missing temperature is filled with the highest of the worst grid point's (125 C in the
+    committed table) and the temperatures of the nearest entry before and the nearest entry
+    after it that log one, and flagged;
+  - supply below 0.5 V is no stress (and no recovery); temperature below the grid (0 C) counts as
+    0 C; supply or temperature outside the grid is extrapolated with the element's law, flagged;
+  - a missing or backward time, or a field that is not a number, is an error naming the line
+    (exit 2).
+"""
 import argparse
 import sys
 
@@ -8,7 +23,8 @@ from .table import StressTable, TableError, TEN_YEARS_S
 
 
 def main(argv=None):
-    p = argparse.ArgumentParser(prog="python3 -m tetdrift", description=__doc__)
+    p = argparse.ArgumentParser(prog="python3 -m tetdrift", description=__doc__,
+                                formatter_class=argparse.RawDescriptionHelpFormatter)
     p.add_argument("log", help="the field log (CSV: time_h, vdd_v, temp_c, offset_uv)")
     p.add_argument("--table", default="aging/stress_table.csv", help="the stress table (default: %(default)s)")
     a = p.parse_args(argv)

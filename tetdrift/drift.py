@@ -17,6 +17,12 @@ degrades 1.1 times faster); since one reading cannot tell which device of a give
 faster one, the bound abs(Vos0) + abs(dVos) is printed beside it (review R8). Where the log holds
 offset readings after the first, the drift's sign and scale are fitted to them, Vos(t) = Vos0 +
 a dVos(t) by least squares, and the fitted estimate is printed as such.
+
+The last entry's rule: an entry's supply and temperature hold from its time until the next
+entry's, so the last entry's interval is zero and its conditions never count, neither at its own
+time nor in the ten years (the profile repeated runs from the first entry's time to the last's).
+The last entry closes the log; a log of one entry is ten years of constant stress at its
+conditions.
 """
 from .table import DEVICES, TEN_YEARS_S
 
@@ -40,7 +46,8 @@ def work(k, n, dt_s):
 
 
 def intervals(entries):
-    """(entry, dt_s) for each entry: its conditions hold until the next entry's time."""
+    """(entry, dt_s) for each entry: its conditions hold until the next entry's time, so the last
+    entry's dt is zero and its conditions never count."""
     out = []
     for i, e in enumerate(entries):
         nxt = entries[i + 1].time_s if i + 1 < len(entries) else e.time_s
@@ -79,8 +86,11 @@ def run(table, entries):
             shifts[d] = w[d] ** table.n
     # ten years: repeat the logged profile from the first entry's time on
     period = entries[-1].time_s - t0
+    # the profile's flags: those of the entries whose conditions count, the ones with an interval
+    # (so never the last entry's), or the first entry's where the log is one instant
+    counted = cache[:1] if period <= 0 else [c for (_, dt), c in zip(spans, cache) if dt > 0]
     all_flags = []
-    for _, flags in cache:
+    for _, flags in counted:
         all_flags += [x for x in flags if x not in all_flags]
     w = {d: 0.0 for d in DEVICES}
     if period <= 0:                                   # one instant logged: constant stress

@@ -127,12 +127,11 @@ and ss_cold with VTST = 0.2 V. The model: SNDR 85.48 / 85.43 / 84.89 dB at tt / 
 
 | command | what it does |
 |---|---|
-| `make modulator CORNER=tt VDD=1.2 TEMP=27` | runs the whole transistor-level modulator on the `mod_dc` deck (0.25 FS DC input, 8 reset cycles, 288 after release) at that condition and prints the bitstream mean over cycles 33-288, the power, the cost (Newton iterations and timepoints a cycle, and how many segments the run took), the elapsed time and the 256 bits. It runs in segments as signoff's runs do (`benches/modseg.py`: a segment that stops starts again from its last checkpoint). CORNER is any kit process (tt, ss, ff, sf, fs); passives are typical unless RES= or CAP= (typ, wcs, bcs) say otherwise. `python3 scripts/rundeck.py modulator ... --reference` starts at reltol 1e-4, trtol 7 with a 20 ns limit (the accuracy check's reference). |
-| `make testmode VCM=0.2,0.4,0.6 TEMP=125` | runs the `testmode` deck (TM = 1, VTST = each VCM, INP/INN held at +-0.0625 V) at each level side by side and prints each bitstream mean. CORNER and VDD are optional as above. |
+| `make modulator CORNER=tt VDD=1.2 TEMP=27` | runs the whole transistor-level modulator on the `mod_dc` deck (0.25 FS DC input, 8 reset cycles, 288 after release) at that condition and prints the bitstream mean over cycles 33-288, the state-corrected mean (the bits of cycles 32-287, which drive x1's updates over the window, plus x1's change over it divided by 256 a1, a1 = 0.125 V per FS: reviews D1, D2) with the DC gain error at 0.25 FS it gives, the count of wrong cycles (cycles whose x1 step does not follow the bit that drives it: review D9; 0 in a sound run), the power, the cost (Newton iterations and timepoints a cycle, and how many segments the run took), the elapsed time and the 256 bits. It runs in segments as signoff's runs do (`benches/modseg.py`: 16 cycles a segment, each an ngspice run of its own from the one before's end; a segment that stops is run again at tighter settings). CORNER is any kit process (tt, ss, ff, sf, fs); passives are typical unless RES= or CAP= (typ, wcs, bcs) say otherwise. `python3 scripts/rundeck.py modulator ... --reference` starts at reltol 1e-4, trtol 7 with a 20 ns limit (the accuracy check's reference). |
+| `make testmode VCM=0.2,0.4,0.6 TEMP=125` | runs the `testmode` deck (TM = 1, VTST = each VCM, INP/INN held at +-0.0625 V) at each level side by side and prints each bitstream mean, the input-referred offset from the state-corrected mean (`vos_uv`) and the count of wrong cycles. CORNER and VDD are optional as above. |
 | `make stress-table` | writes `aging/stress_table.csv` (committed; generator `aging/stress_table.py`): at tt over VDD 1.08-1.32 V (5 points) and 0-125 C (6 points), the first integrator's test-mode offset deck with the aging element (`aging/bti.va`, compiled by OpenVAF) in series with each OTA1 input gate: each input device's Vsg and rate K (mV s^-0.16) and the offset change after ten years, with Vsg_ref in the header. Needs `make layout` first (the extracted ota1); two ngspice runs at a time; 286 s wall, 523 s of ngspice CPU in its first run. |
 | `make drift LOG=examples/field.csv` | the drift tool (`tetdrift/`, `python3 -m tetdrift LOG --table aging/stress_table.csv`): the production test's offset reading (the log's first entry) plus the log's supply and temperature, by equivalent stress time per device, into the offset at each entry and at ten years (the logged profile repeated), signed under the table's convention, with the bound abs(Vos0) + abs(dVos) and, where the log holds later readings, a fit of the drift's sign and scale. Out-of-grid, missing and malformed entries follow review R9: a flagged fill or extrapolation, or an error naming the line (exit 2). Its output on the example log is below. |
 | `make decimator` | the sinc3 decimator's bench (`rtl/tb_sinc3.sv` on `rtl/sinc3.sv`, Icarus) against a direct-convolution reference: six cases (all ones, all zeros, random, 0.25 FS, TM change and reset mid-word); prints fail_count, cases, full_scale_word (+16777216) and neg_full_scale_word (-16777216); about a second. |
-| `python3 rtl/tester_read.py BITS` | the production tester's reading: the 256 bits of a test-mode run (cycles 33-288; a transistor run has no more) repeated into `rtl/sinc3.sv` after a flush; prints the first valid word and offset_uv = word / 2^24 x 0.5 V x 1e6. |
 | `make layout` | draws the first integrator's drawn cells, caps1, cmfb1 and ota1 (`layout/integ1.py`, KLayout with the kit's PCells), into `build/layout/` (never committed), then extracts ota1 (`signoff extract signoff/ota1.toml ota1`) and merges each device's fingers into one multi-finger device for simulation (`scripts/merge_fingers.py`, `build/extracted/ota1.merged.spice`). |
 | `make test` | the test command: builds the layout, prints `signoff/pending`, runs `signoff run` on `signoff/caps1.toml`, `signoff/cmfb1.toml` and `signoff/ota1.toml` (drc, lvs, pex on each drawn block) and on `signoff/tetdrift.toml` (the specification, on their extraction), and fails on SIGNOFF FAIL. |
 
@@ -145,9 +144,9 @@ warning. Each run has its own folder under `build/make/` (a subfolder a segment,
 
 ## `make drift` on the example log
 
-`make drift LOG=examples/field.csv` in a fresh clone of commit 44bb95b (after `make layout` and
-`make stress-table`, which wrote the committed table again, unchanged: 292 s wall, 516 s of ngspice
-CPU):
+`make drift LOG=examples/field.csv` on the committed table (`aging/stress_table.csv`, written again
+unchanged by `make stress-table` in a fresh clone of commit 44bb95b: 292 s wall, 516 s of ngspice
+CPU), with the drift tool of this commit (review D6: the fill of line 21):
 
 ```
 tetdrift drift: log examples/field.csv, table aging/stress_table.csv (corner tt, exponent 0.16, referral g = 1.0026, 1.0018 to 1.0033 over the grid)
@@ -168,14 +167,22 @@ production test offset (line 7): -180.0 uV
    18           96    0.95      60    +1210.39     +1030.39    1390.39              VDD 0.95 V outside the grid 1.08-1.32 V: extrapolated with the element's law
    19           98    1.26      90    +1210.50     +1030.50    1390.50              
    20          108       0      30    +1237.03     +1057.03    1417.03              no stress below 0.5 V
-   21          120    1.26     125    +1237.03     +1057.03    1417.03              temp_c missing: filled with the worst grid point's 125
+   21          120    1.26     125    +1237.03     +1057.03    1417.03              temp_c missing: filled with 125, the highest of the worst grid point's 125 and the neighbouring entries' (line 20's 30, line 22's 30)
    22          130       0      30    +1313.47     +1133.47    1493.47              no stress below 0.5 V
    23          144     1.2      70    +1313.47     +1133.47    1493.47              
    24          720     1.2      70    +1496.31     +1316.31    1676.31              
 at ten years (the logged profile of 720 h repeated, 122 periods begun): dvos +3226.57 uV, estimate +3046.57 uV, bound 3406.57 uV
-flags over the profile: no stress below 0.5 V; T 135 C above the grid's 125 C: extrapolated with the element's law; VDD 0.95 V outside the grid 1.08-1.32 V: extrapolated with the element's law; temp_c missing: filled with the worst grid point's 125
+flags over the profile: no stress below 0.5 V; T 135 C above the grid's 125 C: extrapolated with the element's law; VDD 0.95 V outside the grid 1.08-1.32 V: extrapolated with the element's law; temp_c missing: filled with 125, the highest of the worst grid point's 125 and the neighbouring entries' (line 20's 30, line 22's 30)
 fit: no offset reading after the first, so the estimate keeps the table's sign convention and the bound stands
 ```
+
+A missing supply is filled with the stress table's worst grid point's (1.32 V); a missing
+temperature with the highest of that point's 125 C and the temperatures of the nearest entries
+before and after it that log one; both are flagged (review D6). Each entry's supply and temperature
+hold until the next entry's time, so the last entry only closes the log: its interval is zero and
+its conditions never count, at its own time or in the ten-year repeat of the profile (a log of one
+entry is ten years of constant stress at its conditions). Log a last entry at the time the last
+conditions end (`python3 -m tetdrift --help` says the same).
 
 The estimate is signed under the table's convention (the INP-side device degrades 1.1 times
 faster); a chip whose other device is the faster one drifts the other way, which the bound

@@ -45,3 +45,18 @@ Figures that name no run are not given here; the sign-off run that the README na
 | C5 | The noise self-check cannot fail | a transient check of the referral: `integ1` (a run-time copy with a known +-1 mV source at OTA1's INN gate) with ideal phases and the DAC held, against the referral computed as the noise bench does (`benches/referral.py`) | row `noise_referral` (ratio within 2 %) at every corner, 125 C, on the extracted caps1, cmfb1 and ota1; docs/notes/noise-referral-leakage.md |
 | C6 | Test-mode row cannot show VTST reaches Cs | the testmode deck prints AP - VTST and AN - VTST at a phase-1 end | row `testmode_vtst` (1 mV) at every corner and both levels |
 | C7 | Benches on ideal currents; gain from .op pairs; DAC top plate below VSS; clock drivers oversized | `benches/bias_ib.sp` loads the bias cell with the OTAs' own diodes; `benches/flicker.sp` takes its currents from the bias cell and follows `ip/ota1.spice`; `benches/ota1_dc.sp` reads gain small-signal and prints the .op pair beside it; clkgen and ctrl drivers sized for their real loads, `benches/clk.sp` loads each output with its real gate load; the DAC top-plate kick traced to the Cr short's 0.08 ns closing edge (SH), which `ip/ctrl.spice` now slows to about 1 ns (a wider XT1 was tried and not kept; docs/notes/dac-top-min.md) | rows `bias_ib1_range`, `flicker_*`, `ota1_gain`, `clk_edge`, `clk_adv`, `dac_top_min` |
+
+## Review of the corners, model and aging landing (D1-D9, issue 12)
+
+Figures that name no run come from the sign-off run that the README names.
+
+| ID | Finding (short) | What was done | Shown by |
+|---|---|---|---|
+| D1 | The offset reading cannot resolve the offset it exists to read | the state-corrected mean (`benches/modseg.py`, `corrected_mean`: the bits of cycles 32-287, which drive x1's updates over cycles 33-288 by ctrl's timing, plus x1's change over the window / (a1 x 256), a1 = 0.125 V per FS); testmode prints `vos_uv` from it; the tester's flow simulated on the model through `rtl/sinc3.sv` (`model/tb_tester.sv`: TM asserted, the flush, the mean of 16 valid words, a 4,611-cycle record, 9.0 ms) at each corner, the corner's own VOS1 plus 0, +-200 uV, +-2 mV, seeds 1-10; `rtl/tester_read.py` and `tester_offset_uv` removed | rows `tester_err` (at most 20 uV) and `exact_check` (the alignment on the ideal model with a known input and offset, at most 1e-5 FS); `tests/test_modseg.py` (`CorrectedMean`: an ideal loop returns its input; the window of cycles 33-288 with the same x1 ends is off by a bit) |
+| D2 | model_match passes by one bit, and nothing shows why | mod_dc prints `mean_exact` and `gain_err_pct`; the model bench prints both corrected means and `match_exact` | row `match_exact` (at most 1e-3 FS) at every corner |
+| D3 | The model takes no offsets | the model bench runs `benches/integ1_offset.sp` (VOS1) and `benches/cmp_offset.sp` (VOS_CMP) at the corner with nominal devices and passes them to the model; the comparator's sign made the bench's (decides +1 for x2 > VOS_CMP) | the model bench's printed `model_vos1_uv`, `model_vos_cmp_mv` |
+| D4 | The SNDR leaves out the noise of the bins it skips | the noise of the skipped bins (0-4, the signal's nine) counted at the band's mean density (`benches/model.py`, `sndr`); the ideal model's SQNR printed | row `sqnr_ideal` (at least 95 dB); `sndr`, `sndr_stretch` on the new rule |
+| D5 | The pair's n-well sits on VDD | dVos/dVDD of the first integrator in test mode measured at tt, 1.08 and 1.32 V, nominal and 10 mismatch samples (+0.14 uV/V nominal; samples: mean -8.5, sigma 24.7 uV/V, at most 12.1 uV over the supply range); a scratch copy with the well on TAIL reads the same, so the well stays on VDD (docs/notes/pair-well-supply.md) | the figure in the datasheet; the note names the runs |
+| D6 | Drift tool edge cases | a missing temperature filled with the highest of 125 C and the nearest logged temperatures before and after; the last entry's rule in `python3 -m tetdrift --help`, the tool's docstrings and the README | `tests/test_drift.py` (missing temperature between hotter and cooler entries, at the first and last entry, several in a row; the last entry's conditions not counting; a one-entry log) |
+| D7 | Two offset and settling benches start from a failed operating point | .ic on every capacitor-only node that the phases leave floating at t = 0 (Cs bottoms, cmfb1's refresh caps) in `benches/integ1_tb.inc` and `benches/ota1_settle.sp`; ota1_settle's separate `op` removed (it ignores .ic) | `integ1_offset` and `ota1_settle` run without the transient fallback at tt, ss_cold and ff_hot (docs/notes/op-fallback.md: gmin stepping still serves at tt and ss_cold) |
+| D9 | A checkpoint pause can flip the DAC of its cycle | cause found: in a segment started from a checkpoint, the first step after a `stop when` pause and `resume` flipped the comparator's SR latch (docs/notes/checkpoint-pause.md); the long runs now never pause (16-cycle segments, each an ngspice run of its own); every long run checks each cycle's x1 step against the bit that drives it, and a segment with a wrong cycle is run again a level up (`make modulator CORNER=sf VDD=1.08 TEMP=0` showed one more cause, a 1 ns step over CLK's whole rising edge at trtol 40) | rows `mod_dc_wrong_cycles`, `testmode_wrong_cycles`, `model_wrong_cycles` (at most 0); `tests/test_modseg.py` (`WrongCycles`: a DAC that took the other reference and a half step, planted on an ideal loop); `make modulator` and `make testmode` print the count |
