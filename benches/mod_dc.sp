@@ -4,7 +4,9 @@
 * over cycles 33-288 after release (coded +1/-1) and its bits, the mean power drawn from the supply
 * and every reference (VREFP, VREFN, VCMI, VOCM) over that window, OTA1's differential output x1 at
 * the ends of cycles 32 and 288 (review R6), and OTA2's input common mode at the end of the window
-* against VCMI (issue 4, case 1).
+* against VCMI (issue 4, case 1); from x1 at every cycle's end, the state-corrected mean (mean_exact)
+* and the DC gain error at 0.25 FS (gain_err_pct) (reviews D1, D2), and the cycles whose x1 step does
+* not follow the bit that drives it (wrong_cycles, review D9).
 .param vdd=1.2 vin=0.125 vcm=0.4 tm=0 ncyc=288
 .include tetdrift_tb.inc
 * Integration settings and the step limit tmax: benches/tetdrift_tb.inc.

@@ -19,13 +19,15 @@
 * with a 50 ns step limit: about 2,000 iterations a cycle against 3,300-3,900 at trtol 7 and 20 ns.
 * Accuracy against trtol 7 with 20 ns (the reference), 297 cycles of mod_dc at tt, ss_cold and ff_hot
 * and of testmode at tt: the note's table. Looser still saves more, but in 297-cycle runs trtol 200
-* let the comparator's latch or the reset latch take wrong states at some edges, and trtol 70 and
-* reltol 3e-4 did in segments restarted from a checkpoint (the note's table). dac_order, whose
-* rows time edges to the nanosecond and read the summing nodes' peaks, keeps trtol 7 with 20 ns
-* (benches/dac_order.sp). The long decks (mod_dc, testmode)
-* run in segments through benches/modseg.py, which starts a segment again from its last checkpoint
-* where one stops; the short ones (cm_release, dac_order) run again from the start
-* (benches/runmod.inc).
+* let the comparator's latch or the reset latch take wrong states at some edges, and trtol 100 took
+* a wrong cycle at ss_cold in a segment with no pause (attempt 6; the wrong states that attempt 5
+* saw at trtol 70 and reltol 3e-4 were at pauses in restarted segments, the flip that
+* docs/notes/checkpoint-pause.md shows; the segments no longer pause). dac_order, whose rows time
+* edges to the nanosecond and read the summing nodes' peaks, keeps trtol 7 with 20 ns
+* (benches/dac_order.sp). The long decks (mod_dc,
+* testmode) run in 16-cycle segments through benches/modseg.py, which runs a segment again at
+* trtol 7 where one stops or takes a wrong cycle; the short ones (cm_release, dac_order) run again
+* from the start (benches/runmod.inc).
 .option reltol=1e-4 trtol=40
 .param tmax=50n
 * A segment of a long run starts at absolute time tck0 (0 for a whole run; benches/modseg.py sets

@@ -148,7 +148,8 @@ def main():
             print(f"  power           {figures.get('p_uw', float('nan')):.1f} uW")
             print(f"  cost            {figures['iter_per_cycle']:.0f} Newton iterations and "
                   f"{figures['points_per_cycle']:.0f} accepted timepoints a cycle, "
-                  f"{figures['segments']} segment(s)")
+                  f"{figures['segments']} segment(s), {figures['restarts']} run again after a stop and "
+                  f"{figures['redone_segments']} after a wrong cycle")
             print(f"  elapsed         {elapsed:.0f} s   (segments: {(log / 'segments.txt').relative_to(ROOT)})")
             print(f"  bits 33-288     {''.join(figures['bits'])}")
         else:

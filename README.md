@@ -27,32 +27,36 @@ specification's locked table `signoff/tetdrift.limits.toml`.
 
 ## Results
 
-From the sign-off run of commit a6eb2fc: `bash .ci/run` (pytest on `tests/`, then `make test`: the
+From the sign-off run of commit 856480b: `bash .ci/run` (pytest on `tests/`, then `make test`: the
 layout and ota1's merged extraction, then `signoff run` on `signoff/caps1.toml`,
 `signoff/cmfb1.toml`, `signoff/ota1.toml` and `signoff/tetdrift.toml`) in a fresh clone with an
 empty HOME, CI=true and a copy of the shared folder beside it, on 2026-12-24, on this project's
-8-core machine: exit 0, 53:37 elapsed, 364 CPU-minutes (bash's `time`: 362.6 minutes user + 1.6
-system). caps1, cmfb1 and ota1 are drawn, and every row simulates their extraction (capacitance
-only; ota1's with each device's fingers merged, `scripts/merge_fingers.py`); every other cell from
-its schematic (signoff still words each row "met on the schematic", and its notes name the cells
-simulated from their netlists). "Where" is the corner of the worst value.
+8-core machine: exit 0, 62:10 elapsed, 417 CPU-minutes (bash's `time`: 415.6 minutes user + 1.5
+system; for its first 40 minutes scratch ngspice runs of the same session ran beside it, so its
+seconds are high; its iteration counts are not). caps1, cmfb1 and ota1 are drawn, and every row
+simulates their extraction (capacitance only; ota1's with each device's fingers merged,
+`scripts/merge_fingers.py`); every other cell from its schematic (signoff still words each row
+"met on the schematic", and its notes name the cells simulated from their netlists). "Where" is
+the corner of the worst value. The later commits change only docs, comments, `signoff/pending`'s
+reasons and the lines `make modulator` prints.
 
 That run ended **SIGNOFF OPEN tetdrift (not signed off)**: the three drawn blocks passed drc, lvs,
 pex and their rows (SIGNOFF PASS caps1, SIGNOFF PASS cmfb1, SIGNOFF PASS ota1), the lock and
 faults checks passed (6 of 6 planted faults caught), and every row that failed is on
-`signoff/pending` (spec: 59 of 64 items passed). Only SIGNOFF PASS is signed off. (The run of the
-commit before it, 1ee4f05, gave the same spec table and the same iteration counts in 45:36 and 301
-CPU-minutes; its faults check failed because the planted clock-gap fault was still written for the
-first clkgen, and a6eb2fc rewrote it. The same counts took about a fifth longer in a6eb2fc's run:
-seconds follow the machine's load, counts do not.)
+`signoff/pending` (spec: 67 of 71 items passed). Only SIGNOFF PASS is signed off.
 
-The long whole-modulator runs (mod_dc at four conditions, testmode at six, the model bench's
-transistor run at three) now run at trtol 40 with a 50 ns limit; four of them (mod_dc and the
-model's run at ff_hot, testmode at ff_hot with VTST = 0.2 V and at ss_cold with 0.6 V) stopped
-once and went on from a checkpoint at trtol 7 to their end. The bitstream mean at 0.25 FS is 0.242 at every corner
-and at ff, 1.08 V, 125 C; test mode reads 0 in four runs and +1/128 (0.0078, one bit of 256) at tt
-and ss_cold with VTST = 0.2 V. The model: SNDR 85.48 / 85.43 / 84.89 dB at tt / ss_cold / ff_hot
-(noise-limited), and it matches the transistor means to one step (0.0078 FS) at every corner.
+What the offset reading gives now (issue 12; reviews D1-D9): the long runs report the
+state-corrected mean (the bits of cycles 32-287, which drive x1's updates over the window, plus
+x1's change over it / (0.125 V x 256)): 0.250085 / 0.250079 / 0.250074 at 0.25 FS at tt /
+ss_cold / ff_hot (a DC gain error of +0.030 to +0.034 %, not traced: `model-gain-error` on
+`signoff/pending`), and test mode reads -0.47 to +0.17 uV of offset on the schematic without
+mismatch at all six conditions, every bitstream mean 0. The model matches the corrected means to
+0.9e-4 to 1.0e-4 FS (`match_exact`, limit 1e-3); the production tester's flow on the model through
+`rtl/sinc3.sv` (TM asserted, the flush, 16 valid words: 4,611 cycles, 9.0 ms) reads the model's
+offset within 2.9-3.4 uV over 50 readings a corner (limit 20). No long run had a wrong cycle, and
+none had to run a segment again for one. The SNDR counts the skipped bins at the band's mean
+density (review D4): 84.6 / 84.9 / 84.0 dB (the ideal model 100.1 dB). The sinc3 block's KLayout
+DRC is clean after a fill step of the project's own (`flow/fill.py`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -60,12 +64,12 @@ and ss_cold with VTST = 0.2 V. The model: SNDR 85.48 / 85.43 / 84.89 dB at tt / 
 | First OTA DC gain at zero differential output, extracted | at least 55 | 76.366 | dB | ss_cold temp=125 | 76.366 | 85.933 | met on the schematic |
 | First OTA input offset, sigma, untrimmed, fixed-seed mismatch | at most 1.5 | 0.23659 | mV | tt, sigma of 50 samples | 0.23659 | 0.23659 | met on the schematic |
 | Bitstream mean with a 0.25 FS DC input, 256 cycles after 32 cycles of settling, transistor level | at least 0.23, at most 0.27 | 0.24219 | FS | tt | 0.24219 | 0.24219 | met on the schematic |
-| Test mode, input shorted to a 0.2 V or 0.6 V common mode: bitstream mean, same window, transistor level | at least -0.012, at most 0.012 | 0.0078125 | FS | tt vcm=0.2 | 0 | 0.0078125 | met on the schematic |
-| SNDR at -6 dBFS in 1 kHz, real-number model with the corner's block parameters | at least 82 | 84.886 | dB | ff_hot | 84.886 | 85.481 | met on the schematic |
+| Test mode, input shorted to a 0.2 V or 0.6 V common mode: bitstream mean, same window, transistor level | at least -0.012, at most 0.012 | 0 | FS | tt vcm=0.2 | 0 | 0 | met on the schematic |
+| SNDR at -6 dBFS in 1 kHz, real-number model with the corner's block parameters | at least 82 | 83.974 | dB | ff_hot | 83.974 | 84.907 | met on the schematic |
 | Model against transistors: difference of bitstream means at 0.25 FS, same window | at most 0.01 | 0.0078125 | FS | tt | 0.0078125 | 0.0078125 | met on the schematic |
-| Power drawn from the supply and the references while converting, typical corner | at most 650 | 232.37 | uW | tt | 232.37 | 232.37 | met on the schematic |
+| Power drawn from the supply and the references while converting, typical corner | at most 650 | 232.28 | uW | tt | 232.28 | 232.28 | met on the schematic |
 | In-band input noise, stretch | at most 8 | 10.548 | uV | ff_hot temp=125 | 9.5042 | 10.548 | missed on the schematic (stretch) |
-| SNDR at -6 dBFS, stretch | at least 86 | 84.886 | dB | ff_hot | 84.886 | 85.481 | missed on the schematic (stretch) |
+| SNDR at -6 dBFS, stretch | at least 86 | 83.974 | dB | ff_hot | 83.974 | 84.907 | missed on the schematic (stretch) |
 | OTA1 DC gain at +-0.2 V per side of differential output (R12), the lower of the two | at least 55 | 48.687 | dB | ss_cold temp=125 | 48.687 | 83.828 | missed on the schematic |
 | OTA1 tail device Vsd with the inputs at VCMI (R2) | at least 0.2 | 0.40784 | V | ss_cold temp=0 | 0.40784 | 0.72933 | met on the schematic |
 | The OTA benches hold OTA1's input common mode at VCMI, never at VOCM (R2) | at least 0.19, at most 0.21 | 0.2 | V | tt | 0.2 | 0.2 | met on the schematic |
@@ -102,13 +106,20 @@ and ss_cold with VTST = 0.2 V. The model: SNDR 85.48 / 85.43 / 84.89 dB at tt / 
 | OTA1 output CM against VOCM from release to cycle 8, each of 10 mismatch samples | at most 30 | 8.9131 | mV | tt sample 10 | 2.2499 | 8.9131 | met on the schematic |
 | OTA2 output CM against VOCM from release to cycle 8, each of 10 mismatch samples | at most 30 | 23.6 | mV | tt sample 6 | 19.831 | 23.6 | met on the schematic |
 | Bitstream mean at 0.25 FS at the typical corner | at least 0.23, at most 0.27 | 0.24219 | FS | tt | 0.24219 | 0.24219 | met on the schematic |
-| OTA2's input CM against VCMI at the end of the 297-cycle run (issue 4, case 1) | at least -30, at most 30 | -18.885 | mV | ff_hot | -18.885 | 1.5596 | met on the schematic |
+| OTA2's input CM against VCMI at the end of the 297-cycle run (issue 4, case 1) | at least -30, at most 30 | -18.924 | mV | ff_hot | -18.924 | 1.5685 | met on the schematic |
 | Noise referral: integ1 transient with a known +-1 mV source at OTA1's INN gate against the noise bench's (Cs + Cr + Cp_S)/(2 Cs) (C5) | at least 0.98, at most 1.02 | 1.0035 |  | ff_hot temp=125 | 1.001 | 1.0035 | met on the schematic |
-| First integrator's input offset in test mode, sigma, switches and charge injection included (architecture's OTA1 budget 0.8 mV) | at most 800 | 223.86 | uV | tt, sigma of 20 samples | 223.86 | 223.86 | met on the schematic |
+| First integrator's input offset in test mode, sigma, switches and charge injection included (architecture's OTA1 budget 0.8 mV) | at most 800 | 223.74 | uV | tt, sigma of 20 samples | 223.74 | 223.74 | met on the schematic |
 | Comparator input offset, sigma, mean of the up and down trip points (architecture 10 mV) | at most 10 | 7.5074 | mV | tt, sigma of 50 samples | 7.5074 | 7.5074 | met on the schematic |
 | AP and AN against VTST at a phase-1 end in test mode, the larger magnitude (C6) | at most 1 | 0.0015199 | mV | ff_hot vcm=0.2 | 2.96e-06 | 0.0015199 | met on the schematic |
-| Newton iterations a simulated cycle, mod_dc (297 cycles) | at most 1500 | 2870.9 |  | ff_hot | 1987.4 | 2870.9 | missed on the schematic |
-| Newton iterations a simulated cycle, testmode (297 cycles) | at most 1500 | 2430.3 |  | ff_hot vcm=0.2 | 1982.9 | 2430.3 | missed on the schematic |
+| Newton iterations a simulated cycle, mod_dc (297 cycles) | at most 1500 | 2544 |  | tt | 1979.8 | 2544 | missed on the schematic |
+| Newton iterations a simulated cycle, testmode (297 cycles) | at most 1500 | 2735.1 |  | tt vcm=0.2 | 1974.1 | 2735.1 | missed on the schematic |
+| Model against transistors: difference of the state-corrected means at 0.25 FS, bits 32-287 with x1 at cycles 32 and 288 (D2) | at most 0.001 | 0.00010222 | FS | ff_hot | 8.602e-05 | 0.00010222 | met on the schematic |
+| The corrected mean's alignment on the ideal model: a known DC input plus a known offset returned (D1) | at most 1e-05 | 6.1563e-12 | FS | tt | 6.1563e-12 | 6.1563e-12 | met on the schematic |
+| Production reading on the model through rtl/sinc3.sv (TM, flush, 16 valid words): worst error against the model's input offset, its own offset plus 0, +-200 uV, +-2 mV, seeds 1-10 (D1) | at most 20 | 3.3956 | uV | ff_hot | 2.9364 | 3.3956 | met on the schematic |
+| SQNR at -6 dBFS of the model with ideal parameters, skipped bins counted at the band's mean density: the loop and the FFT on a known answer (D4) | at least 95 | 100.12 | dB | tt | 100.12 | 100.12 | met on the schematic |
+| Cycles whose x1 step does not follow the bit that drives it, mod_dc (cycles 1-288 after release) (D9) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Cycles whose x1 step does not follow the bit that drives it, testmode (D9) | at most 0 | 0 |  | tt vcm=0.2 | 0 | 0 | met on the schematic |
+| Cycles whose x1 step does not follow the bit that drives it, the model bench's transistor run of the mod_dc deck (D9) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | sinc3 bench failures against the convolution reference (words, valid, strobe; full-scale, 0.25 FS, TM change and reset cases) (R5) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | sinc3 bench cases run to their end: all-ones, all-zeros, random, 0.25 FS, TM change, reset mid-word | at least 6, at most 6 | 6 |  | tt | 6 | 6 | met |
 | sinc3 word for an all-ones bitstream: +2^24, which a 25-bit word would wrap (second review, case 3) | at least 1.677722e+07, at most 1.677722e+07 | 1.6777e+07 |  | tt | 1.6777e+07 | 1.6777e+07 | met |
@@ -116,10 +127,10 @@ and ss_cold with VTST = 0.2 V. The model: SNDR 85.48 / 85.43 / 84.89 dB at tt / 
 | sinc3 after ORFS on ihp-sg13g2: worst setup slack, CLK at 512 kHz (flow/sinc3.sdc) | at least 0 | 584.98 | ns | tt | 584.98 | 584.98 | met |
 | sinc3 after ORFS on ihp-sg13g2: worst hold slack | at least 0 | 0.091518 | ns | tt | 0.091518 | 0.091518 | met |
 | sinc3 after ORFS: the detailed router's DRC violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| sinc3 after ORFS: the flow's KLayout DRC (platform deck sg13g2_minimal.lydrc) on the final GDS | at most 0 | 11 |  | tt | 11 | 11 | missed |
-| INN-side (XM2) threshold shift after ten years in the first integrator's test-mode operating point: 50.0 mV within 0.5 % (R10) | at least 49.75, at most 50.25 | 49.992 | mV | tt temp=125 vdd=1.32 | 49.992 | 49.992 | met on the schematic |
+| sinc3 after ORFS: the flow's KLayout DRC (platform deck sg13g2_minimal.lydrc) on the final GDS | at most 0 | 0 |  | tt | 0 | 0 | met |
+| INN-side (XM2) threshold shift after ten years in the first integrator's test-mode operating point: 50.0 mV within 0.5 % (R10) | at least 49.75, at most 50.25 | 49.993 | mV | tt temp=125 vdd=1.32 | 49.993 | 49.993 | met on the schematic |
 | INP-side (XM1) threshold shift after ten years in the same operating point: 55.0 mV within 0.5 % (R10) | at least 54.725, at most 55.275 | 54.991 | mV | tt temp=125 vdd=1.32 | 54.991 | 54.991 | met on the schematic |
-| Larger element output at zero stress time, both elements in the integrator (R9) | at most 1 | 4.7737e-11 | uV | tt temp=125 vdd=1.32 | 4.7737e-11 | 4.7737e-11 | met on the schematic |
+| Larger element output at zero stress time, both elements in the integrator (R9) | at most 1 | 2.1114e-10 | uV | tt temp=125 vdd=1.32 | 2.1114e-10 | 2.1114e-10 | met on the schematic |
 | Largest element output over device-side Vsg from 0 to -0.6 V at ten years, one element before a pair-sized pMOS (R9) | at most 1 | 0 | uV | tt temp=125 vdd=1.32 | 0 | 0 | met on the schematic |
 | First integrator's test-mode offset change after ten years, transistor run against aging/stress_table.csv's row at 1.32 V, 125 C | at least 0.8, at most 1.2 | 1.0186 |  | tt temp=125 vdd=1.32 | 1.0186 | 1.0186 | met on the schematic |
 
@@ -211,56 +222,55 @@ on OPEN and fails on SIGNOFF FAIL or ERROR.
 
 ## Cost (review R13, C1)
 
-Measured in the sign-off run above (`.ci/run` in a fresh clone, 8 cores). A run's iterations and
-timepoints a cycle are ngspice's own counts (`rusage`, over every segment or attempt the run made,
-divided by the cycles simulated, reset included; the figures `iter_per_cycle` and
-`points_per_cycle`); its minutes are the sum of ngspice's "Total elapsed time" over its segments
-or its one log, one thread, with up to eight runs side by side; the whole CI's from bash's `time`
-around `bash .ci/run`. The decimator's flow took about 2.5 minutes on 2 cores (147 s wall, 224 s
-CPU in a `signoff sim` run of bb5f57b).
+Measured in the sign-off run above (`.ci/run` in a fresh clone of 856480b, 8 cores, with scratch
+runs beside it for its first 40 minutes). A run's iterations and timepoints a cycle are ngspice's
+own counts (`rusage`, over every segment or attempt the run made, stopped ones included, divided
+by the cycles simulated, reset included; the figures `iter_per_cycle` and `points_per_cycle`); its
+minutes are the sum of ngspice's "Total elapsed time" over its segments or its one log, one
+thread, with up to eight runs side by side; the whole CI's from bash's `time` around
+`bash .ci/run`. The long runs go in 16-cycle segments (`benches/modseg.py`); "stops" counts the
+segments that stopped and were run again at trtol 7. The decimator's flow took about 2.5 minutes
+on 2 cores (147 s wall, 224 s CPU in a `signoff sim` run of bb5f57b; 4:10 with the fill step in a
+`signoff sim` run of this session).
 
-| run | segments or attempts | Newton iterations a cycle | accepted timepoints a cycle | seconds a cycle | minutes |
-|---|---|---|---|---|---|
-| mod_dc at ff_hot | 2 segments | 2,871 | 501 | 5.7 | 28.3 |
-| mod_dc at ff_hot_vdd_1.08 | 1 segment | 1,951 | 309 | 3.9 | 19.5 |
-| mod_dc at ss_cold | 1 segment | 1,987 | 320 | 4.0 | 20.0 |
-| mod_dc at tt | 1 segment | 2,161 | 330 | 4.4 | 21.6 |
-| testmode at ff_hot_vcm_0.2 | 2 segments | 2,430 | 386 | 4.8 | 23.7 |
-| testmode at ff_hot_vcm_0.6 | 1 segment | 2,179 | 333 | 4.3 | 21.5 |
-| testmode at ss_cold_vcm_0.2 | 1 segment | 1,983 | 324 | 4.1 | 20.3 |
-| testmode at ss_cold_vcm_0.6 | 2 segments | 2,265 | 389 | 4.7 | 23.3 |
-| testmode at tt_vcm_0.2 | 1 segment | 2,201 | 339 | 4.4 | 21.9 |
-| testmode at tt_vcm_0.6 | 1 segment | 2,166 | 331 | 4.4 | 21.6 |
-| model (transistor run) at ff_hot | 2 segments | 2,871 | 501 | 5.4 | 26.5 |
-| model (transistor run) at ss_cold | 1 segment | 1,987 | 320 | 4.0 | 19.6 |
-| model (transistor run) at tt | 1 segment | 2,161 | 330 | 4.2 | 20.9 |
-| cm_release at ff_hot | 1 attempt | 1,985 | 310 | 3.9 | 1.1 |
-| cm_release at ss_cold | 1 attempt | 1,836 | 301 | 4.2 | 1.2 |
-| cm_release at tt | 1 attempt | 1,961 | 311 | 3.6 | 1.0 |
-| dac_order at ff_hot | 1 attempt | 3,311 | 642 | 6.5 | 2.7 |
-| dac_order at ss_cold | 1 attempt | 3,112 | 631 | 6.1 | 2.5 |
-| dac_order at tt | 1 attempt | 3,232 | 644 | 6.6 | 2.7 |
-| cm_release, 10 mismatch samples at tt | 1 attempt each | 1,952-2,040 | | | 11.2 in all |
-| whole CI (`bash .ci/run`) | | | | | 53.6 elapsed; 364 CPU-minutes (362.6 user + 1.6 system) |
+| run | segments, stops | Newton iterations a cycle | accepted timepoints a cycle | minutes |
+|---|---|---|---|---|
+| mod_dc at ff_hot | 21, 1 | 2,368 | 355 | 28.5 |
+| mod_dc at ff_hot_vdd_1.08 | 20, 0 | 1,935 | 306 | 22.2 |
+| mod_dc at ss_cold | 20, 0 | 1,980 | 318 | 24.7 |
+| mod_dc at tt | 22, 2 | 2,544 | 384 | 30.6 |
+| testmode at ff_hot_vcm_0.2 | 20, 0 | 2,217 | 340 | 27.8 |
+| testmode at ff_hot_vcm_0.6 | 20, 0 | 2,173 | 332 | 26.5 |
+| testmode at ss_cold_vcm_0.2 | 20, 0 | 1,974 | 320 | 24.5 |
+| testmode at ss_cold_vcm_0.6 | 21, 1 | 2,182 | 344 | 26.4 |
+| testmode at tt_vcm_0.2 | 22, 2 | 2,735 | 405 | 31.5 |
+| testmode at tt_vcm_0.6 | 22, 2 | 2,398 | 375 | 29.3 |
+| model (transistor run) at ff_hot | 21, 1 | 2,368 | 355 | 26.8 |
+| model (transistor run) at ss_cold | 20, 0 | 1,980 | 318 | 22.7 |
+| model (transistor run) at tt | 22, 2 | 2,544 | 384 | 28.2 |
+| cm_release at ff_hot / ss_cold / tt | 1 attempt each | 1,985 / 1,836 / 1,961 | 310 / 301 / 311 | 1.4 / 1.3 / 1.3 |
+| dac_order at ff_hot / ss_cold / tt | 1 attempt each | 3,311 / 3,112 / 3,233 | 642 / 631 / 644 | 3.3 / 3.0 / 3.3 |
+| cm_release, 10 mismatch samples at tt | 1 attempt each | 1,952-2,040 | | 13.3 in all |
+| whole CI (`bash .ci/run`) | | | | 62.2 elapsed; 417 CPU-minutes (415.6 user + 1.5 system) |
 
 Both are still over their bounds: review C1's 1,500 iterations a cycle (rows `mod_dc_iter`,
 `testmode_iter`) and review R13's 200 CPU-minutes (`ci-cost`); all three stand on
-`signoff/pending`. Against the run before (6d80a27: 3,557-3,881 iterations a cycle, 565
-CPU-minutes, 1:21:20) two things changed (docs/notes/transient-cost.md, attempt 5): clkgen builds
-each delay from one slow inverter (its sixteen gate stages a phase had cost about half of a cycle's
-iterations: docs/notes/clkgen-stages.md), and mod_dc, testmode and cm_release run at trtol 40 with
-a 50 ns limit, checked against trtol 7 with 20 ns at each corner; dac_order keeps trtol 7, and a
-long run that stops goes on at trtol 7 to its end (the 2,871 a cycle at ff_hot). Looser settings
-that reach 1,500 (trtol 200: 913-1,265 a cycle) let latches take wrong states. On a 2-core machine this CI would take
-about 180 minutes (150 at the 1ee4f05 run's speed), over the 120 allowed.
+`signoff/pending` after six recorded attempts (docs/notes/transient-cost.md). The thirteen long
+runs took 350 CPU-minutes together (289 in the run of a6eb2fc, whose counts were 1,951-2,871 a
+cycle: the counts are much the same, the seconds a cycle higher under the extra load). Attempt 6
+(this session) cut the long runs into segments that never pause, after finding that a pause
+flipped the comparator's latch (review D9), and tried trtol 100 again: 1,390-1,550 iterations a
+cycle in segments that run through, but a wrong cycle at ss_cold and more stops, so the decks stay
+at trtol 40. On a 2-core machine this CI would take over 180 minutes, over the 120 allowed.
 
 ## Documents
 
-- `docs/datasheet.md`: what the IP is, its pins, the results of the sign-off run of a6eb2fc and
+- `docs/datasheet.md`: what the IP is, its pins, the results of the sign-off run of 856480b and
   its plots (`docs/plot-*.png`, drawn by `docs/plots/plots.py` from `docs/plots/data/`, each naming
   its run).
 - `docs/review.md`: each finding of the design review (R1-R13), each case of issue 4 and each
-  finding of the first circuit's review (C1-C7), with the test, run or row that shows it.
+  finding of the first circuit's review (C1-C7) and of the corners, model and aging landing
+  (D1-D9), with the test, run or row that shows it.
 - `docs/layout-integ1.png`: caps1 (top left), cmfb1 (top right) and ota1 (below) as `layout/integ1.py` draws them.
 - `docs/notes/`: one short note for each design failure met, with its cause and fix.
 - `signoff/pending`: what is not met or not built yet.

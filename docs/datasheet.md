@@ -33,11 +33,11 @@ temperature into offset drift over life.
 ## Results
 
 All figures below come from one sign-off run unless a line says otherwise: `bash .ci/run` in a
-fresh clone of commit a6eb2fc on 2026-12-24 (8 cores, exit 0, 53:37, 364 CPU-minutes), which
-ended **SIGNOFF OPEN** (not signed off): every failing row is on `signoff/pending`; SIGNOFF PASS for
-the drawn blocks caps1, cmfb1 and ota1 (drc, lvs, pex and their own rows); 6 of 6 planted faults
-caught. caps1, cmfb1 and ota1 are simulated from their extraction (capacitance only); the other
-cells from their schematics.
+fresh clone of commit 856480b on 2026-12-24 (8 cores, exit 0, 62:10, 417 CPU-minutes, with scratch
+runs beside it for its first 40 minutes), which ended **SIGNOFF OPEN** (not signed off): every
+failing row is on `signoff/pending`; SIGNOFF PASS for the drawn blocks caps1, cmfb1 and ota1 (drc,
+lvs, pex and their own rows); 6 of 6 planted faults caught. caps1, cmfb1 and ota1 are simulated
+from their extraction (capacitance only); the other cells from their schematics.
 
 ### Headline figures
 
@@ -45,24 +45,45 @@ cells from their schematics.
 |---|---|---|---|---|
 | Input noise, 1 Hz-1 kHz, 125 C (uV rms) | 9.89 | 9.50 | 10.55 | 12 (stretch 8) |
 | OTA1 DC gain at zero output, lowest of 0/27/125 C (dB) | 78.1 | 76.4 | 78.8 | 55 |
-| Bitstream mean at 0.25 FS (FS) | 0.242 | 0.242 | 0.242 | 0.23-0.27 |
-| Test-mode mean, VTST 0.2 / 0.6 V (FS) | 0.0078 / 0 | 0.0078 / 0 | 0 / 0 | +-0.012 |
-| Test-mode reading through the decimator, VTST 0.2 / 0.6 V (uV) | 3906 / 0 | 3906 / 0 | 0 / 0 | |
-| SNDR at -6 dBFS, model (dB) | 85.48 | 85.43 | 84.89 | 82 (stretch 86) |
-| Model against transistors at 0.25 FS (FS) | 0.0078 | 0.0078 | 0.0078 | 0.01 |
-| Power while converting 0.25 FS (uW) | 232.4 | | | 650 (tt) |
+| Bitstream mean at 0.25 FS, cycles 33-288 (FS) | 0.2422 | 0.2422 | 0.2422 | 0.23-0.27 |
+| State-corrected mean at 0.25 FS (FS) | 0.250085 | 0.250079 | 0.250074 | |
+| DC gain error at 0.25 FS, from the corrected mean (%) | +0.034 | +0.032 | +0.030 | |
+| Test-mode mean, VTST 0.2 / 0.6 V (FS) | 0 / 0 | 0 / 0 | 0 / 0 | +-0.012 |
+| Test-mode offset from the corrected mean, VTST 0.2 / 0.6 V, no mismatch (uV) | +0.06 / +0.17 | -0.01 / -0.13 | -0.47 / -0.03 | |
+| Tester's reading on the model, worst error over 50 readings / sigma (uV) | 3.0 / 1.5 | 2.9 / 1.5 | 3.4 / 1.7 | 20 |
+| SNDR at -6 dBFS, model, skipped bins at the band's mean density (dB) | 84.63 | 84.91 | 83.97 | 82 (stretch 86) |
+| Model against transistors at 0.25 FS: window means / corrected means (FS) | 0.0078 / 0.00009 | 0.0078 / 0.00009 | 0.0078 / 0.00010 | 0.01 / 0.001 |
+| Power while converting 0.25 FS (uW) | 232.3 | | | 650 (tt) |
 
-The test-mode reading is the production tester's: the 256 bits of cycles 33-288 through
-`rtl/sinc3.sv` (`rtl/tester_read.py`, printed by the testmode bench as `tester_offset_uv`). A
-transistor run is 288 cycles long, shorter than the 768 bits of sinc3's first valid word, so the
-window is repeated; its resolution is then one bit of 256, 2/256 FS = 3.9 mV. The modulator's
-offset proper, from the first integrator's test-mode bench with mismatch: sigma 224 uV over 20
-samples (row `integ1_offset`); OTA1's own offset sigma 0.237 mV over 50 samples.
+The offset as the production tester reads it (review D1): TM asserted, which flushes the sinc3
+decimator (`rtl/sinc3.sv`), then the mean of the first 16 valid words (each word / 2^24 x 0.5 V):
+a record of 4,611 clock cycles, 9.0 ms at 512 kHz. This flow is simulated on the real-number model
+with the corner's block parameters and offsets through `rtl/sinc3.sv` (`model/tb_tester.sv`, in
+the model bench): over the corner's own offset plus 0, +-200 uV and +-2 mV, seeds 1-10, the
+reading stays within 3.4 uV of the model's input offset. The model takes OTA1's in-band noise as
+white; its 1/f part (about 4.5 uV of it at tt) does not average down over a record, so a silicon
+reading scatters more: about 4 uV rms by the noise bench's figures, an estimate that no run checks.
+On transistors, the testmode bench reports the same offset from the state-corrected mean of its
+297-cycle run (`vos_uv`): under 0.5 uV on the schematic without mismatch. The modulator's offset
+proper, from the first integrator's test-mode bench with mismatch: sigma 224 uV over 20 samples
+(row `integ1_offset`); OTA1's own offset sigma 0.237 mV over 50 samples.
+
+Supply sensitivity of that offset (review D5; `signoff sim` runs of `integ1_offset` at tt,
+1.08 and 1.32 V, docs/notes/pair-well-supply.md): +0.14 uV/V with nominal devices; over 10
+mismatch samples mean -8.5, sigma 24.7 uV/V, at most 12.1 uV over the whole supply range.
+
+The state-corrected mean (reviews D1, D2) is the bits' mean over the bits that drive the first
+integrator's updates in the window (cycles 32-287) plus x1's change over the window divided by
+256 a1 (a1 = 0.125 V differential per FS): exact whatever the integrator's state at the window's
+ends. Its alignment, checked on the ideal model with a known input and offset, returns them to
+6e-12 FS. The DC gain error it shows, +0.03 %, is not traced to a circuit feature and is not in the
+model (`signoff/pending`, docs/notes/dc-gain-error.md).
 
 Model parameters at each corner (printed by the model bench): OTA1 slew rate 344 / 235 / 349
 V/us, settling time constant 29.3 / 43.0 / 33.1 ns, gain at zero output 84.0 / 83.1 / 78.8 dB
 (27 C at tt, the corner's temperature elsewhere), input noise 9.89 / 9.50 / 10.55 uV, summing-node
-parasitic 87 fF, at tt / ss_cold / ff_hot.
+parasitic 87 fF, VOS1 -0.28 / -0.17 / -0.93 uV, comparator offset 0.0004 / -0.0022 / 0.00004 mV
+(nominal devices), at tt / ss_cold / ff_hot. The ideal model's SQNR at -6 dBFS: 100.1 dB.
 
 Aging (tt, 1.32 V, 125 C, ten years): INN-side shift 49.99 mV and INP-side 54.99 mV against the
 anchor's 50.0 and 55.0; zero shift at zero stress; the stress table's worst point against a
@@ -70,11 +91,13 @@ transistor run: ratio 1.019 (limit 0.8-1.2).
 
 Decimator: 0 failures in 6 of 6 cases, all-ones +16777216 and all-zeros -16777216 (26-bit words).
 Its ORFS flow on ihp-sg13g2 (2,250 cells, typical Liberty): setup slack 585.0 ns, hold slack 0.092
-ns, router DRC 0; the flow's KLayout DRC reports 11 chip-level density items (unmet, on
-`signoff/pending`).
+ns, router DRC 0; the flow's KLayout DRC (platform deck) 0 items on the GDS after the project's
+fill step (`flow/fill.py`: Activ, GatPoly and Metal1-5 filler; Activ 37.3 % against the 35 % floor).
 
-Not met, and why (each on `signoff/pending` with its reason): `tetdrift:spec:flow_klayout_drc`, `tetdrift:spec:ota1_gain_swing`, `tetdrift:spec:ota1_swing_ff_lowv`, `tetdrift:spec:mod_dc_iter`, `tetdrift:spec:testmode_iter`, `ci-cost`. The stretch rows (noise 8 uV,
-SNDR 86 dB) are missed: noise 9.5-10.5 uV sets SNDR at about 85 dB.
+Not met, and why (each on `signoff/pending` with its reason): `tetdrift:spec:ota1_gain_swing`,
+`tetdrift:spec:ota1_swing_ff_lowv`, `tetdrift:spec:mod_dc_iter`, `tetdrift:spec:testmode_iter`,
+`ci-cost`, and `model-gain-error` (an unfinished part of issue 12). The stretch rows (noise 8 uV,
+SNDR 86 dB) are missed: noise 9.5-10.5 uV sets SNDR at about 84-85 dB.
 
 ### Every row
 
@@ -84,12 +107,12 @@ SNDR 86 dB) are missed: noise 9.5-10.5 uV sets SNDR at about 85 dB.
 | First OTA DC gain at zero differential output, extracted | at least 55 | 76.366 | dB | ss_cold temp=125 | 76.366 | 85.933 | met on the schematic |
 | First OTA input offset, sigma, untrimmed, fixed-seed mismatch | at most 1.5 | 0.23659 | mV | tt, sigma of 50 samples | 0.23659 | 0.23659 | met on the schematic |
 | Bitstream mean with a 0.25 FS DC input, 256 cycles after 32 cycles of settling, transistor level | at least 0.23, at most 0.27 | 0.24219 | FS | tt | 0.24219 | 0.24219 | met on the schematic |
-| Test mode, input shorted to a 0.2 V or 0.6 V common mode: bitstream mean, same window, transistor level | at least -0.012, at most 0.012 | 0.0078125 | FS | tt vcm=0.2 | 0 | 0.0078125 | met on the schematic |
-| SNDR at -6 dBFS in 1 kHz, real-number model with the corner's block parameters | at least 82 | 84.886 | dB | ff_hot | 84.886 | 85.481 | met on the schematic |
+| Test mode, input shorted to a 0.2 V or 0.6 V common mode: bitstream mean, same window, transistor level | at least -0.012, at most 0.012 | 0 | FS | tt vcm=0.2 | 0 | 0 | met on the schematic |
+| SNDR at -6 dBFS in 1 kHz, real-number model with the corner's block parameters | at least 82 | 83.974 | dB | ff_hot | 83.974 | 84.907 | met on the schematic |
 | Model against transistors: difference of bitstream means at 0.25 FS, same window | at most 0.01 | 0.0078125 | FS | tt | 0.0078125 | 0.0078125 | met on the schematic |
-| Power drawn from the supply and the references while converting, typical corner | at most 650 | 232.37 | uW | tt | 232.37 | 232.37 | met on the schematic |
+| Power drawn from the supply and the references while converting, typical corner | at most 650 | 232.28 | uW | tt | 232.28 | 232.28 | met on the schematic |
 | In-band input noise, stretch | at most 8 | 10.548 | uV | ff_hot temp=125 | 9.5042 | 10.548 | missed on the schematic (stretch) |
-| SNDR at -6 dBFS, stretch | at least 86 | 84.886 | dB | ff_hot | 84.886 | 85.481 | missed on the schematic (stretch) |
+| SNDR at -6 dBFS, stretch | at least 86 | 83.974 | dB | ff_hot | 83.974 | 84.907 | missed on the schematic (stretch) |
 | OTA1 DC gain at +-0.2 V per side of differential output (R12), the lower of the two | at least 55 | 48.687 | dB | ss_cold temp=125 | 48.687 | 83.828 | missed on the schematic |
 | OTA1 tail device Vsd with the inputs at VCMI (R2) | at least 0.2 | 0.40784 | V | ss_cold temp=0 | 0.40784 | 0.72933 | met on the schematic |
 | The OTA benches hold OTA1's input common mode at VCMI, never at VOCM (R2) | at least 0.19, at most 0.21 | 0.2 | V | tt | 0.2 | 0.2 | met on the schematic |
@@ -126,13 +149,20 @@ SNDR 86 dB) are missed: noise 9.5-10.5 uV sets SNDR at about 85 dB.
 | OTA1 output CM against VOCM from release to cycle 8, each of 10 mismatch samples | at most 30 | 8.9131 | mV | tt sample 10 | 2.2499 | 8.9131 | met on the schematic |
 | OTA2 output CM against VOCM from release to cycle 8, each of 10 mismatch samples | at most 30 | 23.6 | mV | tt sample 6 | 19.831 | 23.6 | met on the schematic |
 | Bitstream mean at 0.25 FS at the typical corner | at least 0.23, at most 0.27 | 0.24219 | FS | tt | 0.24219 | 0.24219 | met on the schematic |
-| OTA2's input CM against VCMI at the end of the 297-cycle run (issue 4, case 1) | at least -30, at most 30 | -18.885 | mV | ff_hot | -18.885 | 1.5596 | met on the schematic |
+| OTA2's input CM against VCMI at the end of the 297-cycle run (issue 4, case 1) | at least -30, at most 30 | -18.924 | mV | ff_hot | -18.924 | 1.5685 | met on the schematic |
 | Noise referral: integ1 transient with a known +-1 mV source at OTA1's INN gate against the noise bench's (Cs + Cr + Cp_S)/(2 Cs) (C5) | at least 0.98, at most 1.02 | 1.0035 |  | ff_hot temp=125 | 1.001 | 1.0035 | met on the schematic |
-| First integrator's input offset in test mode, sigma, switches and charge injection included (architecture's OTA1 budget 0.8 mV) | at most 800 | 223.86 | uV | tt, sigma of 20 samples | 223.86 | 223.86 | met on the schematic |
+| First integrator's input offset in test mode, sigma, switches and charge injection included (architecture's OTA1 budget 0.8 mV) | at most 800 | 223.74 | uV | tt, sigma of 20 samples | 223.74 | 223.74 | met on the schematic |
 | Comparator input offset, sigma, mean of the up and down trip points (architecture 10 mV) | at most 10 | 7.5074 | mV | tt, sigma of 50 samples | 7.5074 | 7.5074 | met on the schematic |
 | AP and AN against VTST at a phase-1 end in test mode, the larger magnitude (C6) | at most 1 | 0.0015199 | mV | ff_hot vcm=0.2 | 2.96e-06 | 0.0015199 | met on the schematic |
-| Newton iterations a simulated cycle, mod_dc (297 cycles) | at most 1500 | 2870.9 |  | ff_hot | 1987.4 | 2870.9 | missed on the schematic |
-| Newton iterations a simulated cycle, testmode (297 cycles) | at most 1500 | 2430.3 |  | ff_hot vcm=0.2 | 1982.9 | 2430.3 | missed on the schematic |
+| Newton iterations a simulated cycle, mod_dc (297 cycles) | at most 1500 | 2544 |  | tt | 1979.8 | 2544 | missed on the schematic |
+| Newton iterations a simulated cycle, testmode (297 cycles) | at most 1500 | 2735.1 |  | tt vcm=0.2 | 1974.1 | 2735.1 | missed on the schematic |
+| Model against transistors: difference of the state-corrected means at 0.25 FS, bits 32-287 with x1 at cycles 32 and 288 (D2) | at most 0.001 | 0.00010222 | FS | ff_hot | 8.602e-05 | 0.00010222 | met on the schematic |
+| The corrected mean's alignment on the ideal model: a known DC input plus a known offset returned (D1) | at most 1e-05 | 6.1563e-12 | FS | tt | 6.1563e-12 | 6.1563e-12 | met on the schematic |
+| Production reading on the model through rtl/sinc3.sv (TM, flush, 16 valid words): worst error against the model's input offset, its own offset plus 0, +-200 uV, +-2 mV, seeds 1-10 (D1) | at most 20 | 3.3956 | uV | ff_hot | 2.9364 | 3.3956 | met on the schematic |
+| SQNR at -6 dBFS of the model with ideal parameters, skipped bins counted at the band's mean density: the loop and the FFT on a known answer (D4) | at least 95 | 100.12 | dB | tt | 100.12 | 100.12 | met on the schematic |
+| Cycles whose x1 step does not follow the bit that drives it, mod_dc (cycles 1-288 after release) (D9) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Cycles whose x1 step does not follow the bit that drives it, testmode (D9) | at most 0 | 0 |  | tt vcm=0.2 | 0 | 0 | met on the schematic |
+| Cycles whose x1 step does not follow the bit that drives it, the model bench's transistor run of the mod_dc deck (D9) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | sinc3 bench failures against the convolution reference (words, valid, strobe; full-scale, 0.25 FS, TM change and reset cases) (R5) | at most 0 | 0 |  | tt | 0 | 0 | met |
 | sinc3 bench cases run to their end: all-ones, all-zeros, random, 0.25 FS, TM change, reset mid-word | at least 6, at most 6 | 6 |  | tt | 6 | 6 | met |
 | sinc3 word for an all-ones bitstream: +2^24, which a 25-bit word would wrap (second review, case 3) | at least 1.677722e+07, at most 1.677722e+07 | 1.6777e+07 |  | tt | 1.6777e+07 | 1.6777e+07 | met |
@@ -140,18 +170,19 @@ SNDR 86 dB) are missed: noise 9.5-10.5 uV sets SNDR at about 85 dB.
 | sinc3 after ORFS on ihp-sg13g2: worst setup slack, CLK at 512 kHz (flow/sinc3.sdc) | at least 0 | 584.98 | ns | tt | 584.98 | 584.98 | met |
 | sinc3 after ORFS on ihp-sg13g2: worst hold slack | at least 0 | 0.091518 | ns | tt | 0.091518 | 0.091518 | met |
 | sinc3 after ORFS: the detailed router's DRC violations | at most 0 | 0 |  | tt | 0 | 0 | met |
-| sinc3 after ORFS: the flow's KLayout DRC (platform deck sg13g2_minimal.lydrc) on the final GDS | at most 0 | 11 |  | tt | 11 | 11 | missed |
-| INN-side (XM2) threshold shift after ten years in the first integrator's test-mode operating point: 50.0 mV within 0.5 % (R10) | at least 49.75, at most 50.25 | 49.992 | mV | tt temp=125 vdd=1.32 | 49.992 | 49.992 | met on the schematic |
+| sinc3 after ORFS: the flow's KLayout DRC (platform deck sg13g2_minimal.lydrc) on the final GDS | at most 0 | 0 |  | tt | 0 | 0 | met |
+| INN-side (XM2) threshold shift after ten years in the first integrator's test-mode operating point: 50.0 mV within 0.5 % (R10) | at least 49.75, at most 50.25 | 49.993 | mV | tt temp=125 vdd=1.32 | 49.993 | 49.993 | met on the schematic |
 | INP-side (XM1) threshold shift after ten years in the same operating point: 55.0 mV within 0.5 % (R10) | at least 54.725, at most 55.275 | 54.991 | mV | tt temp=125 vdd=1.32 | 54.991 | 54.991 | met on the schematic |
-| Larger element output at zero stress time, both elements in the integrator (R9) | at most 1 | 4.7737e-11 | uV | tt temp=125 vdd=1.32 | 4.7737e-11 | 4.7737e-11 | met on the schematic |
+| Larger element output at zero stress time, both elements in the integrator (R9) | at most 1 | 2.1114e-10 | uV | tt temp=125 vdd=1.32 | 2.1114e-10 | 2.1114e-10 | met on the schematic |
 | Largest element output over device-side Vsg from 0 to -0.6 V at ten years, one element before a pair-sized pMOS (R9) | at most 1 | 0 | uV | tt temp=125 vdd=1.32 | 0 | 0 | met on the schematic |
 | First integrator's test-mode offset change after ten years, transistor run against aging/stress_table.csv's row at 1.32 V, 125 C | at least 0.8, at most 1.2 | 1.0186 |  | tt temp=125 vdd=1.32 | 1.0186 | 1.0186 | met on the schematic |
 
 ### Cost
 
 Thirteen 297-cycle whole-modulator runs (mod_dc at four conditions, testmode at six, the model's
-match at three), 1,951-2,871 Newton iterations a cycle and 19-28 minutes each with up to eight side
-by side; the whole CI 364 CPU-minutes. The README's cost table lists each run.
+match at three), in 16-cycle segments, 1,935-2,735 Newton iterations a cycle and 22-32 minutes
+each with up to eight side by side; the whole CI 417 CPU-minutes. The README's cost table lists
+each run.
 
 ## Plots
 

@@ -45,3 +45,12 @@ iterations a cycle against A's 2,103 (the new starts cost about 1 %).
 cycle's x1 step against the bit that drives it (benches/modseg.py, `wrong_cycles`: a step more than
 10 mV off A1 (u - y), where a wrong DAC is 250 mV off and a half-set latch about 125 mV) and prints
 the count; project rows hold it at 0, and `make modulator` and `make testmode` print it.
+
+**The sf run again** (`make modulator CORNER=sf VDD=1.08 TEMP=0`, commit after 6debee5 with the
+runner above, this machine under load, 1,809 s): first without the per-segment check, 21
+segments, two stops (264.7 and 321.3 us, each stretch run again at trtol 7), one wrong cycle (270,
+x1 39 mV off: one 1 ns step over CLK's whole rising edge at trtol 40 let the SR latch take its next
+state before P2D fell; no pause and no stop in that segment), corrected mean 0.251201, bitstream
+mean 0.2500. Then with the check: the same two stops, segment 20 took the same wrong cycle and was
+run again at trtol 7; 22 segments, 0 wrong cycles, corrected mean 0.249977 (DC gain error
+-0.009 %), bitstream mean 0.2500 (D9's run read 0.2734), 2,620 iterations a cycle.

@@ -285,3 +285,51 @@ from the project's cells and decks with the kit's models at the corner named; 12
 | mod_dc, tt / ff_hot / ss_cold; testmode ss_cold 0.6 V | C2 + C7 + comparator loads | reltol 1e-3, trtol 15, 100 ns | 129 | three stopped (29.5 T, a strobe, 4.5 T); the fourth was stopped by hand | |
 | cm_release, tt, nominal and 10 samples | final (drawn caps1 and cmfb1, new OTA1, sized ties) | reltol 3e-4, 50 ns, with the retry | 17 | 3 of 11 first attempts stopped; every run completed at the second | 2,700-2,800 (one attempt), 7,300-7,700 (two) |
 | cmp alone (benches/cmp_offset.sp without its breakpoint source), tt, nominal and 20 samples | first-cut cmp / with latch loads / loads and a TS precharge | reltol 1e-4, 20 ns | 315 strobes | 2 of 21 stopped / 0 of 21 / 2 of 21 | |
+
+## Attempt 6: segments without pauses, and trtol 100 (issue 12's D9 work, fourth session)
+
+The pauses at checkpoints were found to flip the comparator's SR latch in segments started from a
+checkpoint (docs/notes/checkpoint-pause.md), which is how attempt 5 saw trtol 70 and 200 and reltol
+3e-4 go wrong "in restarted segments". With the long runs cut into 16-cycle segments that never
+pause (benches/modseg.py, benches/runseg.inc), a looser trtol was tried again. 297-cycle runs of
+the mod_dc deck through benches/modseg.py, outside signoff, the cells of signoff's tt run (drawn
+caps1, cmfb1 and ota1 extracted), one ngspice thread each, scratch driver with the corner's
+header; "wrong cycles" by benches/modseg.py's check (x1's step against its bit, 10 mV).
+
+| Settings (reltol, trtol, limit) | Corner | Iterations a cycle | Accepted timepoints a cycle | Stops | Mean | Corrected mean | Wrong cycles |
+|---|---|---|---|---|---|---|---|
+| 1e-4, 7, 20 ns (reference) | tt | 3,389 | 680 | 0 | 0.2422 | 0.250079 | 0 |
+| 1e-4, 7, 20 ns (reference) | ss_cold | 3,312 | 666 | 0 | 0.2422 | 0.250076 | 0 |
+| 1e-4, 7, 20 ns (reference) | ff_hot | 3,835 | 722 | 3 | 0.2422 | 0.250078 | 0 |
+| 1e-4, 100, 50 ns | tt | 1,825 | 242 | 1 | 0.2422 | 0.250092 | 0 |
+| 1e-4, 100, 50 ns | ss_cold | 1,933 | 267 | 2 | 0.2500 | 0.250642 | 1 (cycle 49: x1's step 18 mV off) |
+| 1e-4, 100, 50 ns | ff_hot | 1,392 | 189 | 0 | 0.2578 | 0.250072 | 0 |
+
+A segment that runs through at trtol 100 costs 1,390-1,550 iterations a cycle (22,000-25,000 in
+16 cycles, against about 34,000 at trtol 40), but each stop costs the stopped stretch (up to 50,000
+iterations) and its rerun at trtol 7 (about 53,000), so the runs that stopped cost more than
+trtol 40's 2,000-2,200; and ss_cold took a wrong cycle in a segment with no pause and no stop: at
+trtol 100 the truncation-error check accepts steps that corrupt a cycle. Not kept: the decks stay
+at trtol 40 with 50 ns.
+
+At trtol 40 the no-pause runner was checked in a 54-cycle run at tt (four segments; A's 30 bits
+reproduced, no wrong cycle, 2,126 iterations a cycle) and in the model bench's transistor run at
+tt (21 segments, one stop, 2,544 iterations a cycle, corrected mean 0.250085 against the
+reference's 0.250079, no wrong cycle). `make modulator CORNER=sf VDD=1.08 TEMP=0` at trtol 40
+took one wrong cycle (270; x1 39 mV off) in a segment with no pause and no stop: at CLK's rise one
+step of 1 ns crossed the bench clock's whole edge and the SR latch took its next state before
+P2D fell (docs/notes/checkpoint-pause.md). So each segment's cycles are now checked as it ends,
+and a segment with a wrong cycle is run again a level up, like a stop.
+
+Attempt 6 on the cost rows: not met. The reference settings cost 3,300-3,400 iterations a cycle;
+trtol 40 about 2,000-2,200 where nothing stops; trtol 100 about 1,400-1,550 in the segments that
+run through, but it corrupts cycles and stops more. The device evaluation is the time: a perf
+profile of one cycle of the whole modulator (perf, scratch) puts 55 % in the PSP model's eval, 17 % in the maths library's pow, log and
+exp, and 5 % in the model's Jacobian load; the netlist holds 343 PSP devices, 129 of them in clkgen and
+ctrl. mod_dc_iter, testmode_iter and ci-cost stay on signoff/pending.
+
+The sign-off run of 856480b (README's cost table) on the no-pause runner at trtol 40: 1,935-2,735
+iterations a cycle over the thirteen long runs, six of them with no stop; 1 or 2 stops in the
+other seven (each stop's 16-cycle segment run again at trtol 7, the tt runs' 2,544 and 2,735); no
+wrong cycle and no segment run again for one; 350 CPU-minutes for the thirteen, the whole CI 417
+(with scratch runs beside it for its first 40 minutes).
