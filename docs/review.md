@@ -38,7 +38,7 @@ Figures that name no run are not given here; the sign-off run that the README na
 
 | ID | Finding (short) | What was done | Shown by |
 |---|---|---|---|
-| C1 | Whole-modulator transient slow and stopping | bisected and mended where a circuit feature was found: reset latch and strobe gate (C2), clock and control drivers for their real loads (C7), load capacitors on the comparator's latch and strobe. Settings in one place (`benches/tetdrift_tb.inc`). The long decks (mod_dc, testmode) run in segments (`benches/modseg.py`, `benches/runseg.inc`): every node voltage is written at a checkpoint every 4 cycles, and a segment that stops is followed by one from its last checkpoint, up a ladder of other settings where it stops again before the next checkpoint; clkgen rebuilt with one slow inverter a delay (docs/notes/clkgen-stages.md: its sixteen stages a phase had cost about half of a cycle's iterations); mod_dc, testmode and cm_release at reltol 1e-4 with trtol 40 and a 50 ns limit, checked against trtol 7 with 20 ns in 297-cycle runs at tt, ss_cold and ff_hot (means, bits, and cycles whose x1 step disagrees with their bit), dac_order at trtol 7; a long run that stops goes on at trtol 7 to its end, since segments restarted from a checkpoint at looser settings left the comparator's latch in wrong states (docs/notes/transient-cost.md, attempt 5). The short decks (cm_release, dac_order) keep a retry from the start (`benches/runmod.inc`), all through `benches/modrun.py` | each whole-modulator deck prints `iter_per_cycle`, `points_per_cycle`, `rejected_per_cycle` (ngspice's rusage), the long ones `segments` and `restarts`; rows `mod_dc_iter`, `testmode_iter` (1,500 a cycle); `tests/test_modseg.py` (joining and measuring on vectors with known answers); README's cost table; pending `ci-cost` while CI is over 200 CPU-minutes |
+| C1 | Whole-modulator transient slow and stopping | bisected and mended where a circuit feature was found: reset latch and strobe gate (C2), clock and control drivers for their real loads (C7), load capacitors on the comparator's latch and strobe. Settings in one place (`benches/tetdrift_tb.inc`). The long decks (mod_dc, testmode) run in segments (`benches/modseg.py`, `benches/runseg.inc`): since issue 12 (review D9) each 16-cycle segment is an ngspice run of its own from the one before's end (every node voltage written there), with no pause inside, and a segment that stops or takes a wrong cycle is run again at trtol 7; clkgen rebuilt with one slow inverter a delay (docs/notes/clkgen-stages.md: its sixteen stages a phase had cost about half of a cycle's iterations); mod_dc, testmode and cm_release at reltol 1e-4 with trtol 40 and a 50 ns limit, checked against trtol 7 with 20 ns in 297-cycle runs at tt, ss_cold and ff_hot (means, bits, and cycles whose x1 step disagrees with their bit), dac_order at trtol 7 (docs/notes/transient-cost.md, attempts 5 and 6; the wrong latch states seen in restarted segments came at pauses: docs/notes/checkpoint-pause.md). The short decks (cm_release, dac_order) keep a retry from the start (`benches/runmod.inc`), all through `benches/modrun.py` | each whole-modulator deck prints `iter_per_cycle`, `points_per_cycle`, `rejected_per_cycle` (ngspice's rusage), the long ones `segments`, `restarts` and `redone_segments`; rows `mod_dc_iter`, `testmode_iter` (1,500 a cycle); `tests/test_modseg.py` (joining and measuring on vectors with known answers); README's cost table; pending `ci-cost` while CI is over 200 CPU-minutes |
 | C2 | Comparator strobed in reset, released mid-strobe; exact balance at a strobe | `ctrl` latches RSTN while P2 is high and gates P1 into STB; `cmp` is strobed by STB and reset by the latched RSTB, so Q = 0 until the first strobe after release. A tie-break hysteresis in `cmp` was tried and taken out (docs/notes/comparator-tie-break.md): the test-mode run at ss_cold, 0.6 V ran past the old stop with and without it | `benches/cmp.sp` (releases on CLK's fall; rows `cmp_decide` counting a strobe in reset and Q moving before the first strobe, `ctrl_gating`); `dac_order.release_errors`, row `release_order`; locked `testmode_mean` at ss_cold, 0.6 V |
 | C3 | Reset ties fight the OTA's own CM drive | output ties to VOCM sized for gm_sink Ron <= 0.2 at ss_cold (`ip/integ1.spice` 96 um, `ip/integ2.spice` 24 um) | rows `cm_release_ota1`, `cm_release_ota2` at every corner; `cm_release_ota1_mm`, `cm_release_ota2_mm` over 10 mismatch samples at tt |
 | C4 | OTA1's sinks carry less than its tail | `ip/ota1.spice` resized: loads at 0.76 of the tail, so each sink carries about 1.26 tail at every corner, with R11's 1/f split kept | `benches/ota1_settle.sp` (error at 400 ns, slew rate, sink/tail ratio); `benches/ota1_dc.sp`; rows listed in `signoff/tetdrift.toml` under OTA1 |
