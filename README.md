@@ -33,7 +33,8 @@ layout and ota1's merged extraction, then `signoff run` on `signoff/caps1.toml`,
 empty HOME, CI=true and a copy of the shared folder beside it, on 2026-12-24, on this project's
 8-core machine: exit 0, 62:10 elapsed, 417 CPU-minutes (bash's `time`: 415.6 minutes user + 1.5
 system; for its first 40 minutes scratch ngspice runs of the same session ran beside it, so its
-seconds are high; its iteration counts are not). caps1, cmfb1 and ota1 are drawn, and every row
+seconds are high; its iteration counts are not; a second run, of 9433b5b, with nothing beside it:
+exit 0, 50:17, 358 CPU-minutes, the same table). caps1, cmfb1 and ota1 are drawn, and every row
 simulates their extraction (capacitance only; ota1's with each device's fingers merged,
 `scripts/merge_fingers.py`); every other cell from its schematic (signoff still words each row
 "met on the schematic", and its notes name the cells simulated from their netlists). "Where" is
@@ -223,7 +224,9 @@ on OPEN and fails on SIGNOFF FAIL or ERROR.
 ## Cost (review R13, C1)
 
 Measured in the sign-off run above (`.ci/run` in a fresh clone of 856480b, 8 cores, with scratch
-runs beside it for its first 40 minutes). A run's iterations and timepoints a cycle are ngspice's
+runs beside it for its first 40 minutes) and in a second one, of 9433b5b (856480b and this file's
+figures; docs only between them), in a fresh clone with nothing beside it: exit 0, 50:17, the same
+spec table, faults 6 of 6, the same iteration counts; its minutes follow the slash. A run's iterations and timepoints a cycle are ngspice's
 own counts (`rusage`, over every segment or attempt the run made, stopped ones included, divided
 by the cycles simulated, reset included; the figures `iter_per_cycle` and `points_per_cycle`); its
 minutes are the sum of ngspice's "Total elapsed time" over its segments or its one log, one
@@ -233,35 +236,35 @@ segments that stopped and were run again at trtol 7. The decimator's flow took a
 on 2 cores (147 s wall, 224 s CPU in a `signoff sim` run of bb5f57b; 4:10 with the fill step in a
 `signoff sim` run of this session).
 
-| run | segments, stops | Newton iterations a cycle | accepted timepoints a cycle | minutes |
+| run | segments, stops | Newton iterations a cycle | accepted timepoints a cycle | minutes, 856480b / 9433b5b |
 |---|---|---|---|---|
-| mod_dc at ff_hot | 21, 1 | 2,368 | 355 | 28.5 |
-| mod_dc at ff_hot_vdd_1.08 | 20, 0 | 1,935 | 306 | 22.2 |
-| mod_dc at ss_cold | 20, 0 | 1,980 | 318 | 24.7 |
-| mod_dc at tt | 22, 2 | 2,544 | 384 | 30.6 |
-| testmode at ff_hot_vcm_0.2 | 20, 0 | 2,217 | 340 | 27.8 |
-| testmode at ff_hot_vcm_0.6 | 20, 0 | 2,173 | 332 | 26.5 |
-| testmode at ss_cold_vcm_0.2 | 20, 0 | 1,974 | 320 | 24.5 |
-| testmode at ss_cold_vcm_0.6 | 21, 1 | 2,182 | 344 | 26.4 |
-| testmode at tt_vcm_0.2 | 22, 2 | 2,735 | 405 | 31.5 |
-| testmode at tt_vcm_0.6 | 22, 2 | 2,398 | 375 | 29.3 |
-| model (transistor run) at ff_hot | 21, 1 | 2,368 | 355 | 26.8 |
-| model (transistor run) at ss_cold | 20, 0 | 1,980 | 318 | 22.7 |
-| model (transistor run) at tt | 22, 2 | 2,544 | 384 | 28.2 |
+| mod_dc at ff_hot | 21, 1 | 2,368 | 355 | 28.5 / 23.0 |
+| mod_dc at ff_hot_vdd_1.08 | 20, 0 | 1,935 | 306 | 22.2 / 18.4 |
+| mod_dc at ss_cold | 20, 0 | 1,980 | 318 | 24.7 / 20.3 |
+| mod_dc at tt | 22, 2 | 2,544 | 384 | 30.6 / 24.4 |
+| testmode at ff_hot_vcm_0.2 | 20, 0 | 2,217 | 340 | 27.8 / 22.2 |
+| testmode at ff_hot_vcm_0.6 | 20, 0 | 2,173 | 332 | 26.5 / 20.6 |
+| testmode at ss_cold_vcm_0.2 | 20, 0 | 1,974 | 320 | 24.5 / 19.8 |
+| testmode at ss_cold_vcm_0.6 | 21, 1 | 2,182 | 344 | 26.4 / 21.3 |
+| testmode at tt_vcm_0.2 | 22, 2 | 2,735 | 405 | 31.5 / 25.6 |
+| testmode at tt_vcm_0.6 | 22, 2 | 2,398 | 375 | 29.3 / 23.1 |
+| model (transistor run) at ff_hot | 21, 1 | 2,368 | 355 | 26.8 / 21.4 |
+| model (transistor run) at ss_cold | 20, 0 | 1,980 | 318 | 22.7 / 18.9 |
+| model (transistor run) at tt | 22, 2 | 2,544 | 384 | 28.2 / 23.1 |
 | cm_release at ff_hot / ss_cold / tt | 1 attempt each | 1,985 / 1,836 / 1,961 | 310 / 301 / 311 | 1.4 / 1.3 / 1.3 |
 | dac_order at ff_hot / ss_cold / tt | 1 attempt each | 3,311 / 3,112 / 3,233 | 642 / 631 / 644 | 3.3 / 3.0 / 3.3 |
 | cm_release, 10 mismatch samples at tt | 1 attempt each | 1,952-2,040 | | 13.3 in all |
-| whole CI (`bash .ci/run`) | | | | 62.2 elapsed; 417 CPU-minutes (415.6 user + 1.5 system) |
+| whole CI (`bash .ci/run`) | | | | 62.2 elapsed, 417 CPU-minutes (415.6 user + 1.5 system) / 50.3 elapsed, 358 CPU-minutes (357.2 user + 1.1 system) |
 
 Both are still over their bounds: review C1's 1,500 iterations a cycle (rows `mod_dc_iter`,
 `testmode_iter`) and review R13's 200 CPU-minutes (`ci-cost`); all three stand on
 `signoff/pending` after six recorded attempts (docs/notes/transient-cost.md). The thirteen long
-runs took 350 CPU-minutes together (289 in the run of a6eb2fc, whose counts were 1,951-2,871 a
-cycle: the counts are much the same, the seconds a cycle higher under the extra load). Attempt 6
+runs took 350 CPU-minutes together under that load and 282 without it (289 in the run of
+a6eb2fc, whose counts were 1,951-2,871 a cycle: the counts are much the same). Attempt 6
 (this session) cut the long runs into segments that never pause, after finding that a pause
 flipped the comparator's latch (review D9), and tried trtol 100 again: 1,390-1,550 iterations a
 cycle in segments that run through, but a wrong cycle at ss_cold and more stops, so the decks stay
-at trtol 40. On a 2-core machine this CI would take over 180 minutes, over the 120 allowed.
+at trtol 40. On a 2-core machine this CI would take about 180 minutes (358 CPU-minutes over two cores), over the 120 allowed.
 
 ## Documents
 

@@ -181,8 +181,9 @@ SNDR 86 dB) are missed: noise 9.5-10.5 uV sets SNDR at about 84-85 dB.
 
 Thirteen 297-cycle whole-modulator runs (mod_dc at four conditions, testmode at six, the model's
 match at three), in 16-cycle segments, 1,935-2,735 Newton iterations a cycle and 22-32 minutes
-each with up to eight side by side; the whole CI 417 CPU-minutes. The README's cost table lists
-each run.
+each with up to eight side by side; the whole CI 417 CPU-minutes (358 and 50:17 in a second run,
+of 9433b5b, with nothing beside it: the same table and counts). The README's cost table lists each
+run.
 
 ## Plots
 
