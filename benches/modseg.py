@@ -110,8 +110,8 @@ def run_segment(folder, lines, env):
     """One ngspice run of a segment; returns its log (stdout) and whether it stopped, which is not
     an error here.
 
-    ngspice in batch mode exits 1 with 'no simulations run' when its only transient stopped before
-    the first checkpoint's pause; that is taken as the stop it is. Any other error fails the run."""
+    ngspice in batch mode may exit 1 with 'no simulations run' when its transient stopped; that is
+    taken as the stop it is. Any other error fails the run."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "seg.sp").write_text("\n".join(lines + [".end"]) + "\n")
     for stale in ("seg.txt", "ck.ic"):
@@ -345,41 +345,42 @@ def bitstream(data):
 
 
 def exact(data, u_fs):
-    """The corrected mean over the window and the wrong-cycle count of a run whose input is u_fs."""
+    """The corrected mean over the window and the wrong-cycle count of a run whose input is u_fs;
+    also x1 at the end of each cycle 0..NCYC (x1_ends)."""
     all_bits = [0] + read_bits(data, 1, NCYC)          # D = 0 until the first strobe (review C2)
     x1 = x1_ends(data, NCYC)
     figures = {"mean_exact": corrected_mean(all_bits[32:288], x1[32], x1[288])}
     wrong = wrong_cycles(all_bits, x1, u_fs)
     figures["wrong_cycles"] = len(wrong)
     figures["first_wrong_cycle"] = wrong[0] if wrong else 0
-    return figures
+    return figures, x1
 
 
 def measure_mod_dc(data):
     figures, bits = bitstream(data)
-    figures.update(exact(data, U_MOD_DC))
+    corrected, x1 = exact(data, U_MOD_DC)
+    figures.update(corrected)
     # the modulator's DC gain error at 0.25 FS from the corrected mean (its offset included)
     figures["gain_err_pct"] = (figures["mean_exact"] / U_MOD_DC - 1) * 100
     supplies = [("vdd", "vdd#branch"), ("vrefp", "vrefp#branch"), ("vcmi", "vcmi#branch"), ("vocm", "vocm#branch")]
     power = [-sum(vector(data, v)[i] * vector(data, b)[i] for v, b in supplies) for i in range(len(data["time"]))]
     figures["p_uw"] = average(data, power, T0, T1) * 1e6
-    x1 = [p - n for p, n in zip(vector(data, "xdut.x1p"), vector(data, "xdut.x1n"))]
     cm2 = [(p + n) / 2 for p, n in zip(vector(data, "xdut.xi2.gp"), vector(data, "xdut.xi2.gn"))]
-    series = dict(data, x1d=x1, cm2=cm2)
     x2 = [p - n for p, n in zip(vector(data, "xdut.x2p"), vector(data, "xdut.x2n"))]
-    series["x2d"] = x2
-    # the state at release (9 T, the CLK fall that releases RSTN), where the model starts (review R6)
-    figures["x1_0"] = at(series, "x1d", 9 * T - 5e-9)
+    series = dict(data, cm2=cm2, x2d=x2)
+    # the state at release (9 T, the CLK fall that releases RSTN), where the model starts (review R6),
+    # and x1 at the ends of cycles 32 (T0 - 5 ns) and 288 (T1 - 5 ns)
+    figures["x1_0"] = x1[0]
     figures["x2_0"] = at(series, "x2d", 9 * T - 5e-9)
-    figures["x1_32"] = at(series, "x1d", T0 - 5e-9)
-    figures["x1_288"] = at(series, "x1d", T1 - 5e-9)
+    figures["x1_32"] = x1[32]
+    figures["x1_288"] = x1[288]
     figures["ota2_icm_err_mv"] = (at(series, "cm2", T1 - 5e-9) - 0.2) * 1e3
     return figures, bits
 
 
 def measure_testmode(data):
     figures, bits = bitstream(data)
-    figures.update(exact(data, 0.0))
+    figures.update(exact(data, 0.0)[0])
     # the input-referred offset that test mode reads: the corrected mean in volts (FS = 0.5 V)
     figures["vos_uv"] = figures["mean_exact"] * FS_V * 1e6
     when = T1 - 2e-9        # 2 ns before the CLK fall that ends phase 1 of cycle 288
