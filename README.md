@@ -158,7 +158,7 @@ warning. Each run has its own folder under `build/make/` (a subfolder a segment,
 
 `make drift LOG=examples/field.csv` on the committed table (`aging/stress_table.csv`, written again
 unchanged by `make stress-table` in a fresh clone of commit 44bb95b: 292 s wall, 516 s of ngspice
-CPU), with the drift tool of this commit (review D6: the fill of line 21):
+CPU), with the drift tool of commit 856480b (review D6: the fill of line 21), run on 2026-12-24:
 
 ```
 tetdrift drift: log examples/field.csv, table aging/stress_table.csv (corner tt, exponent 0.16, referral g = 1.0026, 1.0018 to 1.0033 over the grid)

@@ -59,4 +59,5 @@ Figures that name no run come from the sign-off run that the README names.
 | D5 | The pair's n-well sits on VDD | dVos/dVDD of the first integrator in test mode measured at tt, 1.08 and 1.32 V, nominal and 10 mismatch samples (+0.14 uV/V nominal; samples: mean -8.5, sigma 24.7 uV/V, at most 12.1 uV over the supply range); a scratch copy with the well on TAIL reads the same, so the well stays on VDD (docs/notes/pair-well-supply.md) | the figure in the datasheet; the note names the runs |
 | D6 | Drift tool edge cases | a missing temperature filled with the highest of 125 C and the nearest logged temperatures before and after; the last entry's rule in `python3 -m tetdrift --help`, the tool's docstrings and the README | `tests/test_drift.py` (missing temperature between hotter and cooler entries, at the first and last entry, several in a row; the last entry's conditions not counting; a one-entry log) |
 | D7 | Two offset and settling benches start from a failed operating point | .ic on every capacitor-only node that the phases leave floating at t = 0 (Cs bottoms, cmfb1's refresh caps) in `benches/integ1_tb.inc` and `benches/ota1_settle.sp`; ota1_settle's separate `op` removed (it ignores .ic) | `integ1_offset` and `ota1_settle` run without the transient fallback at tt, ss_cold and ff_hot (docs/notes/op-fallback.md: gmin stepping still serves at tt and ss_cold) |
+| D8 | OTA1's settling residual comes from something slower than its main pole | not built yet: issue 13 (its part 1) takes it; `ota1_settle` still reads 9.2e-5 at 400 ns at ss_cold (limit 1e-4) | row `ota1_settle_err` (met, with the review's 8 % margin); nothing names the slow component yet |
 | D9 | A checkpoint pause can flip the DAC of its cycle | cause found: in a segment started from a checkpoint, the first step after a `stop when` pause and `resume` flipped the comparator's SR latch (docs/notes/checkpoint-pause.md); the long runs now never pause (16-cycle segments, each an ngspice run of its own); every long run checks each cycle's x1 step against the bit that drives it, and a segment with a wrong cycle is run again a level up (`make modulator CORNER=sf VDD=1.08 TEMP=0` showed one more cause, a 1 ns step over CLK's whole rising edge at trtol 40) | rows `mod_dc_wrong_cycles`, `testmode_wrong_cycles`, `model_wrong_cycles` (at most 0); `tests/test_modseg.py` (`WrongCycles`: a DAC that took the other reference and a half step, planted on an ideal loop); `make modulator` and `make testmode` print the count |
