@@ -21,14 +21,25 @@
 *   referral   : (Cs + Cr + Cp_S) / (2 Cs): only the switched capacitors' charge carries the OTA's
 *                noise into Ci each cycle, the input moves 2 Cs Vin (input swap). Cs, Cr, Cp_S are
 *                measured by .ac in this deck on copies of caps1 and of the SP switches (below).
-*   vn_fold_uv : OTA white noise folded by sampling. A white input PSD S_w passes the closed
-*                phase-2 loop H(f) and leaves an output variance S_w |H(0)|^2 f_n, with
-*                f_n = integral(|H|^2 df) / |H(0)|^2 (one-sided, from .ac). Sampled at fs this
-*                variance spreads flat over 0..fs/2: output PSD 2 S_w |H(0)|^2 f_n / fs, back at
-*                the OTA input S_w 2 f_n / fs. Over the 1 Hz-1 kHz band:
-*                  vn_fold = en_white * sqrt(2 f_n / fs) * sqrt(999 Hz) * referral,
-*                en_white = the input-referred spectrum at 100 kHz (above the 1/f corner).
-*                (The band's own white part is also inside vn_ota: counted twice, conservative.)
+*   vn_fold_uv : OTA white noise folded by sampling. What Ci holds at the end of phase 2, the
+*                differential voltage across the two Ci, (OUTP - GN) - (OUTN - GP), has a noise
+*                variance sigma^2 = integral of its output noise PSD (.noise on that voltage, every
+*                device's noise through its own transfer), from 100 kHz to 1 GHz, plus the PSD at
+*                100 kHz taken flat below. Sampled at fs this variance spreads flat over 0..fs/2:
+*                PSD 2 sigma^2 / fs, and over the 1 Hz-1 kHz band, back at the OTA input:
+*                  vn_fold = sqrt(2 sigma^2 / fs * 999 Hz) / |H(0)| * referral
+*                          = en_white * sqrt(2 f_n / fs) * sqrt(999 Hz) * referral,
+*                |H(0)| the transfer from VNS to that voltage at 100 kHz, en_white the
+*                input-referred spectrum at 100 kHz (above the 1/f corner), and
+*                f_n = sigma^2 / (en_white |H(0)|)^2 the noise's bandwidth (fn_mhz). (The band's
+*                own white part is also inside vn_ota, and the switches' phase-2 noise also inside
+*                vn_ktc: counted twice, conservative.) Not from the transfer of VNS itself:
+*                VNS, in series with the pair's gate, also drives the pair's gate capacitance
+*                (about 5.5 pF), which the devices' channel noise (a drain current) does not;
+*                above the loop's bandwidth that path holds |H|^2 near 1 % of |H(0)|^2 up to
+*                1 GHz and doubled f_n (22.7 against 14.1 MHz at ss_cold; an AC current at the
+*                pair's drain gives 11.2 MHz; issue 13, docs/notes/ota1-settling-slew.md).
+*                That transfer's bandwidth is still printed, fn_gate_mhz.
 *   vn_ktc_uv  : kT/C of the first integrator with the input swap, sqrt(k T (Cs + Cr) / (Cs^2 OSR)),
 *                Cs and Cr as measured, T the simulation's temperature.
 *   vn_uv      : rss of the three.
@@ -36,7 +47,7 @@
 *                with the same gate, copying the open-circuit noise of a 45.5 MOhm resistor,
 *                sqrt(4 k T R)); the added power, integrated and referred as above, divided by
 *                the known value sqrt(4 k T R) * sqrt(999 Hz) * referral. About 1.0.
-* Also printed: cs_pf, cr_pf, cps_ff, en_white_nv (nV/rtHz), fn_mhz, vod_dc_mv (differential
+* Also printed: cs_pf, cr_pf, cps_ff, en_white_nv (nV/rtHz), fn_mhz, fn_gate_mhz, vod_dc_mv (differential
 * output at the operating point), vin_cm_v (OTA input common mode), vout_cm_v, vin1_ng_uv
 * (ngspice's inoise_total of run 1, unreferred, for comparison), and the raw meas values in F.
 * Not included here: second integrator, comparator and reference noise (architecture: < 1 uV).
@@ -58,6 +69,11 @@ XOTA vdd 0 gp gnx outp outn cmc ib1 vbcm ota1
 * .noise input: VNS in series with the INN gate; ESELF (gain 0 in run 1, set to 1 by `alter` for
 * the self-check run) adds the known source.
 VNS gm gn dc 0 ac 1
+* What Ci holds, for the fold's .noise: v(h1, h2) = (OUTP - GN) - (OUTN - GP), noiseless E sources.
+* (Placed after the switches, these two made ngspice 45's .noise on v(h1, h2) stop with "Internal
+* Error: incomplete CKTunsetup()" in scratch runs; here, beside VNS, it runs.)
+EH1 h1 0 outp gn 1
+EH2 h2 0 outn gp 1
 ESELF gnx gm xk 0 0
 RK xk 0 45.5meg
 * --- caps1 in the phase-2 network (T = top plate) ---
@@ -138,16 +154,15 @@ let cs = cs_f
 let cr = cr_f
 let cps = ct_f - cs_f - cr_f
 let referral = (cs + cr + cps) / (2 * cs)
-let fn = h2int / h0sq + 100e3
+let fn_gate = h2int / h0sq + 100e3
 let cs_pf = cs * 1e12
 let cr_pf = cr * 1e12
 let cps_ff = cps * 1e15
-let fn_mhz = fn / 1e6
-print cs_pf cr_pf cps_ff referral fn_mhz
+let fn_gate_mhz = fn_gate / 1e6
+print cs_pf cr_pf cps_ff referral fn_gate_mhz
 set cs_s = $&cs
 set cr_s = $&cr
 set ref_s = $&referral
-set fn_s = $&fn
 * .noise run 1: the circuit's own noise, referred to VNS, integrated 1 Hz-1 kHz (inoise_total)
 noise v(outp, outn) VNS dec 20 1 1k
 let vin1_ng = inoise_total
@@ -175,18 +190,6 @@ noise v(outp, outn) VNS dec 1 100k 100k
 setplot noise3
 let enw = inoise_spectrum
 set enw_s = $&enw
-let kb = 1.380649e-23
-let tk = $tk_s
-let cs = $cs_s
-let cr = $cr_s
-let referral = $ref_s
-let fn = $fn_s
-let en_white_nv = $enw_s * 1e9
-let vn_ota_uv = $vin1_s * referral * 1e6
-let vn_fold_uv = $enw_s * sqrt(2 * fn / 512e3) * sqrt(999) * referral * 1e6
-let vn_ktc_uv = sqrt(kb * tk * (cs + cr) / (cs^2 * 256)) * 1e6
-let vn_uv = sqrt(vn_ota_uv^2 + vn_fold_uv^2 + vn_ktc_uv^2)
-print en_white_nv vn_ota_uv vn_fold_uv vn_ktc_uv vn_uv
 * .noise run 2: self-check with the known source (45.5 MOhm: sqrt(4 k T R) = 1 uV/rtHz at 125 C)
 alter eself gain=1
 noise v(outp, outn) VNS dec 20 1 1k
@@ -204,5 +207,33 @@ let added = sqrt(vin2^2 - $vin1_s^2)
 let known = sqrt(4 * kb * $tk_s * 45.5e6) * sqrt(999)
 let selfcheck_ratio = added / known
 print selfcheck_ratio
+* .noise run 3: the fold, on what Ci holds, 100 kHz-1 GHz, the self-check source off again
+* (plots: noise6, its spectrum, and noise7, its totals)
+alter eself gain=0
+noise v(h1, h2) VNS dec 40 100k 1g
+setplot noise6
+let pf = onoise_spectrum^2
+let nf = length(frequency)
+let nf1 = nf - 1
+let nf2 = nf - 2
+set nf1 = $&nf1
+set nf2 = $&nf2
+let dff = frequency[1,$nf1] - frequency[0,$nf2]
+let pmf = (pf[1,$nf1] + pf[0,$nf2]) / 2
+let sig2 = mean(dff * pmf) * $nf1 + pf[0] * 100e3
+let h0f = onoise_spectrum[0] / inoise_spectrum[0]
+let fn = sig2 / (inoise_spectrum[0] * h0f)^2
+let fn_mhz = fn / 1e6
+let kb = 1.380649e-23
+let tk = $tk_s
+let cs = $cs_s
+let cr = $cr_s
+let referral = $ref_s
+let en_white_nv = $enw_s * 1e9
+let vn_ota_uv = $vin1_s * referral * 1e6
+let vn_fold_uv = $enw_s * sqrt(2 * fn / 512e3) * sqrt(999) * referral * 1e6
+let vn_ktc_uv = sqrt(kb * tk * (cs + cr) / (cs^2 * 256)) * 1e6
+let vn_uv = sqrt(vn_ota_uv^2 + vn_fold_uv^2 + vn_ktc_uv^2)
+print fn_mhz en_white_nv vn_ota_uv vn_fold_uv vn_ktc_uv vn_uv
 .endc
 .end

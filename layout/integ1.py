@@ -290,7 +290,7 @@ def cmfb1():
 OTA_ROWS = [
     # (row, [left half, outward from the spine], [right half]); a device: (name, type, w_finger, l,
     # ng, drain, gate, source); sources take the even strips (the outer ones), drains the odd.
-    ("r1", [("LA1", "p", 9.43, 10, 15, "DLN", "IB", "VDD"), ("XMB", "p", 10, 10, 9, "IB", "IB", "VDD"),
+    ("r1", [("LA1", "p", 9.43, 10, 15, "DLN", "IB", "VDD"), ("XMB", "p", 9.43, 10, 9, "IB", "IB", "VDD"),
             ("XMQ1", "p", 7.5, 10, 3, "VBN", "IB", "VDD")],
            [("LB1", "p", 9.43, 10, 15, "DLP", "IB", "VDD"), ("XMR2", "p", 8.85, 10, 4, "RL", "IB", "VDD"),
             ("XMR9", "p", 7.5, 10, 3, "GR", "IB", "VDD")]),

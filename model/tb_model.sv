@@ -9,7 +9,8 @@
 // 33-288 are driven by lines 32-287: the window of the corrected mean (benches/model.py).
 `include "params.svh"
 module tb_model;
-    tetdrift_model #(.CP(P_CP), .T2(P_T2), .SR(P_SR), .TAU(P_TAU), .VLIM1(P_VLIM1), .VN_RMS(P_VN_RMS),
+    tetdrift_model #(.CS(P_CS), .CR(P_CR), .CI1(P_CI1), .CP(P_CP), .T2(P_T2), .SR(P_SR),
+                     .TAU(P_TAU), .VLIM1(P_VLIM1), .VN_RMS(P_VN_RMS),
                      .VOS1(P_VOS1), .VOS_CMP(P_VOS_CMP), .NG(P_NG), .GAIN_V(P_GAIN_V),
                      .GAIN_DB(P_GAIN_DB), .SEED(P_SEED)) m ();
     integer f, k;

@@ -34,9 +34,9 @@
 // Benches: model/tb_model.sv (SNDR, the match, the alignment check) and model/tb_tester.sv (the
 // tester's offset reading through rtl/sinc3.sv, which calls restart() between its readings).
 module tetdrift_model #(
-    parameter real CS = 2.0e-12,        // per side, F (ip/caps1.spice)
-    parameter real CR = 2.0e-12,
-    parameter real CI1 = 16.0e-12,
+    parameter real CS = 2.0e-12,        // per side, F (ip/caps1.spice's nominal; the model bench
+    parameter real CR = 2.0e-12,        // gives the drawn cell's, benches/model_caps.sp: CS/CR is
+    parameter real CI1 = 16.0e-12,      // the modulator's DC gain, docs/notes/dc-gain-error.md)
     parameter real CP = 0.0,            // summing-node parasitic per side, F
     parameter real CS2 = 0.8e-12,       // ip/integ2.spice
     parameter real CR2 = 0.2e-12,

@@ -13,7 +13,11 @@ Devices with every terminal on one net (the dummies) carry nothing and are left 
 line, the parasitic capacitors among them, is copied unchanged. Each merged device takes the name
 of the schematic's device on the same model, length and nets (the extraction keeps the
 schematic's net names), so that benches probe it as on the schematic (@n.xdut.xm3...); a device
-with no such match, or with two, is an error. signoff/tetdrift.toml names the result as the
+with no such match, or with two, is an error. The merged devices are written together, where the
+extraction's first device stood, in the schematic's order, not in the order Magic extracted them:
+signoff's fixed-seed mismatch samples are drawn device by device, so with Magic's order a redrawn
+layout handed each device other draws (a finger width changed in issue 13 moved integ1_offset's
+sigma over 20 samples from 224 to 314 uV at tt). signoff/tetdrift.toml names the result as the
 cell's `extracted` netlist; signoff's lvs matches it against the schematic like Magic's own and
 checks that it holds Magic's capacitance.
 
@@ -66,6 +70,7 @@ def schematic_names(lines, source):
 
 def merge(lines, source, names):
     groups = {}              # key -> [first device's fields, sums, fingers]
+    order = list(names)      # the schematic's device order
     out = []
     for no, line, dev in devices(lines, source):
         if dev is None:
@@ -101,16 +106,21 @@ def merge(lines, source, names):
         raise SystemExit("error: %s: no extracted device for the schematic's %s"
                          % (source, ", ".join(sorted(n[0] for n in names.values()))))
     text = []
+    first = True
     for item in out:
-        if isinstance(item, tuple):
-            (name, d, g, s, b, model, params), sums, n = groups[item]
+        if not isinstance(item, tuple):
+            text.append(item)
+            continue
+        if not first:
+            continue
+        first = False
+        for key in order:                               # every device here, the schematic's order
+            (name, d, g, s, b, model, params), sums, n = groups[key]
             rest = " ".join("%s=%s" % (k, v) for k, v in params.items()
                             if k not in ("w", "ad", "as", "pd", "ps"))
             text.append("%s %s %s %s %s %s w=%.6gu ng=%d ad=%.6gp as=%.6gp pd=%.6gu ps=%.6gu %s" % (
                 name, d, g, s, b, model, sums["w"] * 1e6, n, sums["ad"] * 1e12, sums["as"] * 1e12,
                 sums["pd"] * 1e6, sums["ps"] * 1e6, rest))
-        else:
-            text.append(item)
     return text, len(groups)
 
 

@@ -49,6 +49,15 @@ def device(text, name):
 
 
 class Merge(unittest.TestCase):
+    def test_devices_written_in_the_schematic_order(self):
+        # the extraction lists the nMOS first; the schematic, and so the output, the pMOS first
+        extracted = EXTRACTED.replace("X2 y A VSS VSS sg13_lv_nmos", "X9 y A VSS VSS sg13_lv_nmos")
+        lines = extracted.splitlines()
+        lines.insert(2, lines.pop(next(i for i, l in enumerate(lines) if l.startswith("X9 "))))
+        out = run("\n".join(lines) + "\n")
+        names = [l.split()[0] for l in out.splitlines() if l.startswith("XM")]
+        self.assertEqual(names, ["XMP", "XMN"])
+
     def test_fingers_joined_in_the_schematic_order(self):
         out = run(EXTRACTED)
         nets, p = device(out, "XMP")

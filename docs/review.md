@@ -10,7 +10,7 @@ locked `signoff/tetdrift.limits.toml`; its figure comes from the bench of the sa
 
 | ID | Finding (short) | Shown by | Built in |
 |---|---|---|---|
-| R1 | Noise bench referral and DC path | `benches/noise.sp`, rows `noise` and `noise_selfcheck`: .noise source in series with OTA1's input, referral (Cs+Cr+Cp_S)/(2 Cs) from the netlist, noiseless DC path to VCMI, folded white term from a .ac bandwidth, kT/C from the netlist; prints its parts and `selfcheck_ratio`; locked row `noise` | issue 2 (this) |
+| R1 | Noise bench referral and DC path | `benches/noise.sp`, rows `noise` and `noise_selfcheck`: .noise source in series with OTA1's input, referral (Cs+Cr+Cp_S)/(2 Cs) from the netlist, noiseless DC path to VCMI, folded white term from the output noise of what Ci holds (issue 13: a .ac bandwidth of the gate-side source, the first way, counted the pair's gate capacitance; docs/notes/ota1-settling-slew.md), kT/C from the netlist; prints its parts and `selfcheck_ratio`; locked row `noise` | issue 2 (fold: issue 13) |
 | R2 | OTA benches put the pMOS gates at VOCM | `benches/ota1_dc.sp`, `benches/ota1_offset.sp`: bench-side servo around VCMI; print `vicm_v` and `vsd_tail_v`; rows `ota1_gain`, `ota1_offset` | issue 2 |
 | R3 | Beta multiplier current spread | rows `bias_ib1_range` (IB1 at every corner, 0/27/125 C), `bias_itot`, `bias_start_1us`, `bias_start_10ms`, `bias_start_hold` (bias cell alone); planted fault `bias_startup_removed`; every OTA bench instantiates `bias` | issue 2 |
 | R4 | Reset left capacitor-only nodes undefined | reset switches in `ip/integ1.spice`, `ip/integ2.spice` (inputs to VCMI, outputs to VOCM, CMC to VBCM), comparator reset by RSTN; `.ic` and 8 reset cycles in `benches/tetdrift_tb.inc`; rows `cm_release_ota1`, `cm_release_ota2` (`benches/cm_release.sp`); planted fault `cmfb_reference_reversed` | issue 2 |
@@ -21,7 +21,7 @@ locked `signoff/tetdrift.limits.toml`; its figure comes from the bench of the sa
 | R9 | Rate table undefined outside its grid | element zero at zero stress (`aging/bti.va`; rows `aging_zero_time`, `aging_zero_vsg`); the table stores K per device with exponent, unit, corner and generator (`aging/stress_table.csv`, `tests/test_agedeck.py`); the drift tool interpolates ln K in V and 1/T, counts VDD below 0.5 V as no stress and no recovery, takes T below 0 C as 0 C, extrapolates above the grid with the element's law and flags it (`tetdrift/table.py`; one pytest a rule in `tests/test_drift.py`) | issue 7 |
 | R10 | 50 mV anchor named no corner | element normalised, Vsg sensed on the device side, Vsg_ref at tt, 1.32 V, 125 C with the elements in place (docs/notes/aging-element.md); rows `aging_anchor_inn`, `aging_anchor_inp` (50.0 and 55.0 mV within 0.5 %), `stress_table_check` (the table's worst point against a transistor run, within 20 %) | issue 7 |
 | R11 | OTA1 1/f budget needs ~1,000 um2 per device | areas and split in `ip/ota1.spice`; `benches/flicker.sp` (single-device .noise check of the kit's flicker constant), rows `flicker_pair`, `flicker_sink`, `flicker_load`; noise bench's `vn_ota_uv`; the pair, sinks and loads drawn as matched arrays (`layout/integ1.py`: pair cross-coupled with dummies, sinks and loads interdigitated), `signoff/ota1.toml` (drc, lvs, pex), every row on the extracted ota1 | issue 2; drawn in issue 6 |
-| R12 | OTA1 swing margin at 1.08 V | Ci1 = 16 pF in `ip/caps1.spice`; `ota1_dc.gain_swing_db` (gain at +-0.2 V per side), row `ota1_gain_swing`; the model takes OTA1's gain against its output from `benches/model_gain.sp` at each corner (`benches/model.py`) | issue 2 (model part: issue 7) |
+| R12 | OTA1 swing margin at 1.08 V | Ci1 = 16 pF in `ip/caps1.spice`; `ota1_dc.gain_swing_db` (gain at +-0.2 V per side), row `ota1_gain_swing`; the model takes OTA1's gain against its output from `benches/model_gain.sp` at each corner (`benches/model.py`); not met: six recorded attempts (docs/notes/ota1-c4-r12-swing.md), on `signoff/pending` | issue 2 (model part: issue 7; attempts 4-6: issue 13) |
 | R13 | No simulation-time budget | cost table in README.md (measured runs); the four planted faults sit on short benches (`bias_start`, `clk`, `cm_release`, `cmp`); whole-modulator decks save only the nodes they read | issue 2 |
 
 ## Second review of the plan (issue 4)
@@ -53,11 +53,11 @@ Figures that name no run come from the sign-off run that the README names.
 | ID | Finding (short) | What was done | Shown by |
 |---|---|---|---|
 | D1 | The offset reading cannot resolve the offset it exists to read | the state-corrected mean (`benches/modseg.py`, `corrected_mean`: the bits of cycles 32-287, which drive x1's updates over cycles 33-288 by ctrl's timing, plus x1's change over the window / (a1 x 256), a1 = 0.125 V per FS); testmode prints `vos_uv` from it; the tester's flow simulated on the model through `rtl/sinc3.sv` (`model/tb_tester.sv`: TM asserted, the flush, the mean of 16 valid words, a 4,611-cycle record, 9.0 ms) at each corner, the corner's own VOS1 plus 0, +-200 uV, +-2 mV, seeds 1-10; `rtl/tester_read.py` and `tester_offset_uv` removed | rows `tester_err` (at most 20 uV) and `exact_check` (the alignment on the ideal model with a known input and offset, at most 1e-5 FS); `tests/test_modseg.py` (`CorrectedMean`: an ideal loop returns its input; the window of cycles 33-288 with the same x1 ends is off by a bit) |
-| D2 | model_match passes by one bit, and nothing shows why | mod_dc prints `mean_exact` and `gain_err_pct`; the model bench prints both corrected means and `match_exact` | row `match_exact` (at most 1e-3 FS) at every corner |
+| D2 | model_match passes by one bit, and nothing shows why | mod_dc prints `mean_exact` and `gain_err_pct`; the model bench prints both corrected means and `match_exact`; the transistors' DC gain error, +0.03 %, traced to caps1's wiring (Cs 0.7 fF larger than Cr into the joined top plates) and put into the model, which takes caps1's drawn Cs, Cr and Ci at the corner (`benches/model_caps.sp`; docs/notes/dc-gain-error.md) | row `match_exact` (at most 1e-3 FS) at every corner |
 | D3 | The model takes no offsets | the model bench runs `benches/integ1_offset.sp` (VOS1) and `benches/cmp_offset.sp` (VOS_CMP) at the corner with nominal devices and passes them to the model; the comparator's sign made the bench's (decides +1 for x2 > VOS_CMP) | the model bench's printed `model_vos1_uv`, `model_vos_cmp_mv` |
 | D4 | The SNDR leaves out the noise of the bins it skips | the noise of the skipped bins (0-4, the signal's nine) counted at the band's mean density (`benches/model.py`, `sndr`); the ideal model's SQNR printed | row `sqnr_ideal` (at least 95 dB); `sndr`, `sndr_stretch` on the new rule |
 | D5 | The pair's n-well sits on VDD | dVos/dVDD of the first integrator in test mode measured at tt, 1.08 and 1.32 V, nominal and 10 mismatch samples (+0.14 uV/V nominal; samples: mean -8.5, sigma 24.7 uV/V, at most 12.1 uV over the supply range); a scratch copy with the well on TAIL reads the same, so the well stays on VDD (docs/notes/pair-well-supply.md) | the figure in the datasheet; the note names the runs |
 | D6 | Drift tool edge cases | a missing temperature filled with the highest of 125 C and the nearest logged temperatures before and after; the last entry's rule in `python3 -m tetdrift --help`, the tool's docstrings and the README | `tests/test_drift.py` (missing temperature between hotter and cooler entries, at the first and last entry, several in a row; the last entry's conditions not counting; a one-entry log) |
 | D7 | Two offset and settling benches start from a failed operating point | .ic on every capacitor-only node that the phases leave floating at t = 0 (Cs bottoms, cmfb1's refresh caps) in `benches/integ1_tb.inc` and `benches/ota1_settle.sp`; ota1_settle's separate `op` removed (it ignores .ic) | `integ1_offset` and `ota1_settle` run without the transient fallback at tt, ss_cold and ff_hot (docs/notes/op-fallback.md: gmin stepping still serves at tt and ss_cold) |
-| D8 | OTA1's settling residual comes from something slower than its main pole | not built yet: issue 13 (its part 1) takes it; `ota1_settle` still reads 9.2e-5 at 400 ns at ss_cold (limit 1e-4) | row `ota1_settle_err` (met, with the review's 8 % margin); nothing names the slow component yet |
+| D8 | OTA1's settling residual comes from something slower than its main pole | found from the step's waveform: no slower component; the step slews for about 150 ns on half the tail (the input's and the DAC's 2.2 pC a side steer the pair fully), then settles with one pole of about 30 ns at ss_cold; the 22.7 MHz was the noise bench's bandwidth of a gate-side source that also drives the pair's gate capacitance, now taken from the output noise (14.2 MHz; docs/notes/ota1-settling-slew.md). Mended within OTA1's 150 uA: the IB diode 84.87u/10u, every current 1.06 times (143 uA at tt) | row `ota1_settle_err` (5.1e-5 at ss_cold extracted in a scratch `signoff sim`; the README's table has the sign-off run's); the noise bench's `fn_mhz` beside `fn_gate_mhz` |
 | D9 | A checkpoint pause can flip the DAC of its cycle | cause found: in a segment started from a checkpoint, the first step after a `stop when` pause and `resume` flipped the comparator's SR latch (docs/notes/checkpoint-pause.md); the long runs now never pause (16-cycle segments, each an ngspice run of its own); every long run checks each cycle's x1 step against the bit that drives it, and a segment with a wrong cycle is run again a level up (`make modulator CORNER=sf VDD=1.08 TEMP=0` showed one more cause, a 1 ns step over CLK's whole rising edge at trtol 40) | rows `mod_dc_wrong_cycles`, `testmode_wrong_cycles`, `model_wrong_cycles` (at most 0); `tests/test_modseg.py` (`WrongCycles`: a DAC that took the other reference and a half step, planted on an ideal loop); `make modulator` and `make testmode` print the count |
