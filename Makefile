@@ -51,18 +51,30 @@ test: layout
 	signoff run signoff/cmfb1.toml
 	@echo "== signoff run signoff/ota1.toml =="
 	signoff run signoff/ota1.toml
+	@echo "== signoff run signoff/caps2.toml =="
+	signoff run signoff/caps2.toml
+	@echo "== signoff run signoff/cmfb2.toml =="
+	signoff run signoff/cmfb2.toml
+	@echo "== signoff run signoff/ota2.toml =="
+	signoff run signoff/ota2.toml
 	@echo "== signoff run signoff/tetdrift.toml =="
 	signoff run signoff/tetdrift.toml
 
-# Layout of the first integrator's drawn cells (layout/integ1.py, the kit's PCells): GDS under
-# build/layout/, never committed; signoff/caps1.toml, signoff/cmfb1.toml and signoff/ota1.toml
-# check them.
-# ota1's netlist for simulation: Magic's extraction (signoff extract) with each device's fingers
-# merged into one multi-finger device (scripts/merge_fingers.py; 300 fingers become 28 devices).
+# Layout of the integrators' drawn cells (layout/integ1.py and layout/integ2.py, the kit's
+# PCells): GDS under build/layout/, never committed; signoff/caps1.toml, signoff/cmfb1.toml,
+# signoff/ota1.toml, signoff/caps2.toml, signoff/cmfb2.toml and signoff/ota2.toml check them.
+# The OTAs' netlists for simulation: Magic's extraction (signoff extract) with each device's
+# fingers merged into one multi-finger device (scripts/merge_fingers.py; ota1's 300 fingers become
+# 28 devices, ota2's 69 become 23).
 layout:
 	@mkdir -p build/layout
 	@for c in caps1 cmfb1 ota1; do \
 	  KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/integ1.py \
 	    -rd cell=$$c -rd out=build/layout/$$c.gds || exit 1; done
+	@for c in caps2 cmfb2 ota2; do \
+	  KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/integ2.py \
+	    -rd cell=$$c -rd out=build/layout/$$c.gds || exit 1; done
 	signoff extract signoff/ota1.toml ota1
 	$(PYTHON) scripts/merge_fingers.py build/extracted/ota1.spice ip/ota1.spice build/extracted/ota1.merged.spice
+	signoff extract signoff/ota2.toml ota2
+	$(PYTHON) scripts/merge_fingers.py build/extracted/ota2.spice ip/ota2.spice build/extracted/ota2.merged.spice

@@ -12,13 +12,10 @@
 + DP DPB DN DNB SH SHB RST RSTB IB OUTP OUTN
 XOTA VDD VSS GP GN OUTP OUTN CMC IB VBCM ota2
 XCMFB VDD VSS OUTP OUTN CMC VOCM VBCM P1 P1B P2 P2B cmfb2
-* Capacitors: top plate (PLUS) at the summing node or OTA input, bottom plate on the driven side.
-XCSP SP CSPB cap_cmim w=11.49u l=11.49u m=4
-XCSN SN CSNB cap_cmim w=11.49u l=11.49u m=4
-XCRP SP CRPB cap_cmim w=11.49u l=11.49u m=1
-XCRN SN CRNB cap_cmim w=11.49u l=11.49u m=1
-XCIP GN OUTP cap_cmim w=11.49u l=11.49u m=10
-XCIN GP OUTN cap_cmim w=11.49u l=11.49u m=10
+* Capacitors (caps2, drawn: layout/integ2.py): top plate (T, PLUS) at the summing node or OTA input,
+* bottom plate (B) on the driven side; the dummy ring on VSS.
+* caps2 ports: CSPT CSPB CSNT CSNB CRPT CRPB CRNT CRNB CIPT CIPB CINT CINB VSS
+XCAP SP CSPB SN CSNB SP CRPB SN CRNB GN OUTP GP OUTN VSS caps2
 * Sampling switches at mid-rail (OTA1's outputs, VOCM): W = 8 um, about 4.7 kOhm at ss_cold,
 * 3.8 ns into 0.8 pF.
 XS1P CSPB INP P1D P1DB VDD VSS tg W=8u

@@ -11,7 +11,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import *  # noqa: F401,F403 (LY, box, vias, stack, label, pcell, place, run)
+from draw import *  # noqa: F401,F403 (LY, cap_array, sc_cmfb, mos_rows, place, run)
 
 # ---------------------------------------------------------------------------------------------
 # caps1: 40 unit cap_cmim (w = l = 25.77 um, 1.000 pF) in a 10 x 4 array, a ring of 32 dummy units.
@@ -61,140 +61,17 @@ def caps1_plan():
 
 
 def caps1():
-    top = LY.create_cell("caps1")
-    unit = pcell("cmim", w="25.77u", l="25.77u")
     plan = caps1_plan()
     for n, v in {"CSP": 2, "CSN": 2, "CRP": 2, "CRN": 2, "CIP": 16, "CIN": 16, "DUM": 32}.items():
         assert list(plan.values()).count(n) == v, n
-    ux = lambda c: (c + 1) * PITCH
-    uy = lambda r: (r + 1) * PITCH
-    ybot_arr, ytop_arr = -0.6, uy(NROW) + UNIT + 0.6
-    xl, xr = ux(-1) - 0.6, ux(NCOL) + UNIT + 0.6
-    # bus centres (TopMetal1 for top plates, Metal3 for bottom plates between them), by side
-    tbus, bbus, span = {}, {}, {}
-    for k, (tn, sign, y0) in enumerate([(n, 1, ytop_arr) for n in UP] + [(n, -1, ybot_arr) for n in DOWN]):
-        i = k % 4
-        tbus[(tn, sign)] = y0 + sign * (8.0 + i * BUS_P)
-        bbus[(tn, sign)] = y0 + sign * (8.0 + i * BUS_P + BUS_P / 2)
-    for (c, r), n in plan.items():
-        place(top, unit, ux(c), uy(r))
-    for c in range(-1, NCOL + 1):
-        for sign in (1, -1):
-            units = {}
-            for r in range(-1, NROW + 1):
-                n = plan[(c, r)]
-                if n == "DUM":                    # dummy columns: one VSS track, both ways
-                    if c in (-1, NCOL) or (r == NROW) == (sign == 1):
-                        units.setdefault("VSS", []).append(r)
-                elif (n[-1] == "P") == (sign == 1):
-                    units.setdefault(n + "T", []).append(r)
-            for tn, rows in units.items():
-                xs = ux(c) + SLOT[SLOTOF[tn.rstrip("T")]]
-                span.setdefault((tn, sign), []).append(xs)
-                yt, yb = tbus[(tn, sign)], bbus[(tn, sign)]
-                yfar = uy(min(rows)) + 0.5 if sign == 1 else uy(max(rows)) + UNIT - 0.5
-                # top plates: TopMetal2 from the far plate to the TopMetal1 bus
-                box(top, "TopMetal2", xs - 1.0, yt + sign, xs + 1.0, yfar)
-                vias(top, "TopVia2", xs - 1.0, yt - 1.0, xs + 1.0, yt + 1.0)
-                # bottom plates: Metal4 under the same slot to the Metal3 bus
-                box(top, "Metal4", xs - 1.0, yb + sign, xs + 1.0, yfar)
-                vias(top, "Via3", xs - 1.0, yb - 1.0, xs + 1.0, yb + 1.0)
-                for r in rows:
-                    vias(top, "TopVia2", xs - 1.0, uy(r) + 1.0, xs + 1.0, uy(r) + UNIT - 1.0)
-                    vias(top, "Via4", xs - 1.0, uy(r) + 0.5, xs + 1.0, uy(r) + UNIT - 0.5)
-    # buses, each as long as its tracks need (at least 8 um, for the label), labelled at its left end
-    for (tn, sign), xs in span.items():
-        x0, x1 = min(xs) - 1.0, max(max(xs) + 1.0, min(xs) + 7.0)
-        yt, yb = tbus[(tn, sign)], bbus[(tn, sign)]
-        box(top, "TopMetal1", x0, yt - BUS_W / 2, x1, yt + BUS_W / 2)
-        box(top, "Metal3", x0, yb - BUS_W / 2, x1, yb + BUS_W / 2)
-        if tn != "VSS":
-            label(top, "TopMetal1", x0, yt - BUS_W / 2, x0 + 4.0, yt + BUS_W / 2, tn)
-            label(top, "Metal3", x0, yb - BUS_W / 2, x0 + 4.0, yb + BUS_W / 2, tn[:-1] + "B")
-        elif sign == -1:
-            label(top, "TopMetal1", x0, yt - BUS_W / 2, x0 + 4.0, yt + BUS_W / 2, "VSS")
-        # VSS: the left dummy column's Metal4 track meets the TopMetal1 VSS bus in a via stack
-        if tn == "VSS":
-            stack(top, ux(-1) + SLOT[SLOTOF["VSS"]], yt, "Metal4", "TopMetal1")
-    return top
+    return cap_array("caps1", UNIT, PITCH, NCOL, NROW, plan, SLOT, SLOTOF, UP, DOWN, BUS_W, BUS_P)
 
 
 # ---------------------------------------------------------------------------------------------
-# cmfb1: 8 minimum transmission gates in one row (nMOS below, pMOS above in one NWell), a ptap1
-# strip (VSS) under them and an ntap1 strip (VDD) over them; Metal3 buses above the row carry the
-# nine signal nets to the four cap_cmim above: CSP, CRP, CRN, CSN from left to right, + and -
-# sides mirrored. Switch columns (2 um pitch): S1-S4 (phase 1) left, S5-S8 (phase 2) right, so each
-# phase's gates join on one Metal1 line. Each switch's A and B go up on Metal2 to their buses.
-SW = [("BP", "VOCM"), ("TP", "VBCM"), ("BN", "VOCM"), ("TN", "VBCM"),
-      ("BP", "OUTP"), ("TP", "CMC"), ("BN", "OUTN"), ("TN", "CMC")]
-SWP = 2.0
-CBUS = ["VBCM", "VOCM", "OUTP", "BP", "TP", "CMC", "TN", "BN", "OUTN"]   # + and - mirrored about CMC
-
-
+# cmfb1: the CMFB drawer of layout/draw.py (sc_cmfb: eight minimum transmission gates in a row,
+# Metal3 buses over them to the four cap_cmim), sense caps 25.8 um and refresh caps 12.9 um square.
 def cmfb1():
-    top = LY.create_cell("cmfb1")
-    nm = pcell("nmos", w="1u", l="0.13u", ng="1")
-    pm = pcell("pmos", w="2u", l="0.13u", ng="1")
-    x_end = 7 * SWP + 0.81
-    # taps: one strip each, the kit's PCells
-    ptap = pcell("ptap1", w="%gu" % (x_end + 1.0), l="1u")
-    ntap = pcell("ntap1", w="%gu" % (x_end + 1.0), l="1u")
-    place(top, ptap, -0.5, -2.2)
-    place(top, ntap, -0.5, 5.3)
-    box(top, "NWell", -0.9, 1.69, x_end + 0.9, 6.54)
-    label(top, "Metal1", -0.42, -2.17, 0.58, -1.23, "VSS")
-    label(top, "Metal1", -0.42, 5.33, 0.58, 6.27, "VDD")
-    ybus = {n: 7.6 + i * 1.0 for i, n in enumerate(CBUS)}   # Metal3, 0.4 um wide
-    for i, (a, b) in enumerate(SW):
-        x = i * SWP
-        place(top, nm, x, 0.0)
-        place(top, pm, x, 2.0)
-        for xs in (x + 0.07, x + 0.58):
-            box(top, "Metal1", xs, 0.0, xs + 0.16, 4.0)            # n and p drains/sources joined
-        for xc, net in ((x + 0.15, a), (x + 0.66, b)):
-            box(top, "Metal1", xc - 0.145, 1.3, xc + 0.145, 1.7)
-            box(top, "Via1", xc - 0.095, 1.405, xc + 0.095, 1.595)
-            box(top, "Metal2", xc - 0.1, 1.3, xc + 0.1, ybus[net] + 0.2)
-            box(top, "Via2", xc - 0.095, ybus[net] - 0.095, xc + 0.095, ybus[net] + 0.095)
-        # gate contacts: nMOS below its active, pMOS above its active
-        for y0, y1, yc in ((-0.45, 0.0, -0.6), (4.0, 4.45, 4.6)):
-            box(top, "GatPoly", x + 0.34, y0, x + 0.47, y1)
-            box(top, "GatPoly", x + 0.255, yc - 0.15, x + 0.555, yc + 0.15)
-            box(top, "Cont", x + 0.325, yc - 0.08, x + 0.485, yc + 0.08)
-    # gate lines (Metal1): P1 and P1B over S1-S4, P2 and P2B over S5-S8
-    for k, (en, enb) in enumerate((("P1", "P1B"), ("P2", "P2B"))):
-        xa, xb = k * 4 * SWP + 0.2, k * 4 * SWP + 3 * SWP + 0.61
-        box(top, "Metal1", xa, -0.73, xb, -0.47)
-        box(top, "Metal1", xa, 4.47, xb, 4.73)
-        label(top, "Metal1", xa, -0.73, xa + 0.4, -0.47, en)
-        label(top, "Metal1", xa, 4.47, xa + 0.4, 4.73, enb)
-    # signal buses (Metal3), wide enough to reach the caps' stacks on both sides
-    cx = [-34.8, -7.0, 8.9, 23.8]                    # left edges of CSP, CRP, CRN, CSN: mirrored
-    cw = [25.8, 12.9, 12.9, 25.8]
-    cnet = [("CMC", "OUTP"), ("TP", "BP"), ("TN", "BN"), ("CMC", "OUTN")]
-    xl, xr = cx[0] - 3.0, cx[3] + cw[3] + 3.0
-    for n, y in ybus.items():
-        box(top, "Metal3", xl, y - 0.2, xr, y + 0.2)
-        if n in ("VOCM", "VBCM", "OUTP", "OUTN", "CMC"):
-            label(top, "Metal3", xl, y - 0.2, xl + 1.0, y + 0.2, n)
-    ycap = ybus[CBUS[-1]] + 4.0                      # bottom edge of the MIMs
-    for (x, w, (tn, bn)) in zip(cx, cw, cnet):
-        cap = pcell("cmim", w="%gu" % w, l="%gu" % w)
-        place(top, cap, x, ycap)
-        # bottom plate: Metal4 strap from under the plate down to its bus
-        xb = x + 2.0
-        box(top, "Metal4", xb - 0.5, ybus[bn] - 0.3, xb + 0.5, ycap + 2.0)
-        vias(top, "Via4", xb - 0.5, ycap + 0.2, xb + 0.5, ycap + 2.0)
-        box(top, "Via3", xb - 0.095, ybus[bn] - 0.095, xb + 0.095, ybus[bn] + 0.095)
-        # top plate: TopMetal2 from the plate out past the MIM's lower edge, down a stack to Metal4
-        xt = x + w - 3.0
-        yst = ycap - 2.8
-        box(top, "TopMetal2", xt - 1.0, yst - 1.0, xt + 1.0, ycap + 4.0)
-        vias(top, "TopVia2", xt - 1.0, ycap + 1.2, xt + 1.0, ycap + 3.8)
-        stack(top, xt, yst, "Metal4", "TopMetal2")
-        box(top, "Metal4", xt - 0.25, ybus[tn] - 0.3, xt + 0.25, yst)
-        box(top, "Via3", xt - 0.095, ybus[tn] - 0.095, xt + 0.095, ybus[tn] + 0.095)
-    return top
+    return sc_cmfb("cmfb1", 25.8, 12.9)
 
 
 # ---------------------------------------------------------------------------------------------
@@ -245,121 +122,10 @@ OTA_ROWS = [
 SPINE_L = ["FN", "OUTN", "DLN", "GCN", "INP", "TAIL", "IB", "VPC", "VDD", "RT", "RL"]
 SPINE_R = ["FP", "OUTP", "DLP", "GCP", "INN", "CMC", "VBCM", "VSS", "RF", "GR", "VBN"]
 OTA_PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "CMC", "IB", "VBCM"]
-TRK = 0.9                      # Metal3 track and Metal4 spine pitch; wires 0.4 um wide
-GAP = 2.0                      # between devices' active areas in a row
 
 
 def ota1():
-    top = LY.create_cell("ota1")
-    sx = {n: -(0.45 + i * TRK) for i, n in enumerate(SPINE_L)}
-    sx.update({n: 0.45 + i * TRK for i, n in enumerate(SPINE_R)})
-    x_spine = 0.45 + len(SPINE_L) * TRK + GAP               # first device's active edge, each side
-    # place the rows, top down; remember every stub's (x, net) for the channels
-    pcells = {}
-    rows = []
-    y = 0.0
-    xmin, xmax = 0.0, 0.0
-    for rname, left, right in OTA_ROWS:
-        devs = []
-        for side, items in ((-1, left), (1, right)):
-            x = x_spine
-            for (dn, typ, wf, l, ng, d, g, s) in items:
-                width = round(ng * (l + 0.38) + 0.3, 3)    # the PCell's active: finger pitch l + 0.38
-                x0 = x if side == 1 else -x - width
-                devs.append((dn, typ, wf, l, ng, d, g, s, x0, width))
-                x += width + GAP
-        hmax = max(dv[2] for dv in devs)
-        rows.append((rname, devs, hmax))
-    # vertical plan: each row's active bottom at yb; under it a tap strip, its source/drain tracks,
-    # then the next row's gate tracks
-    plan = []
-    ychan_top = 0.0
-    gate_tracks0 = sorted({dv[6] for dv in rows[0][1]})
-    y = -(1.0 + len(gate_tracks0) * TRK + 1.0)            # top channel: row 1's gate tracks
-    gate_y = {n: -(1.0 + i * TRK) for i, n in enumerate(gate_tracks0)}
-    tracks = []                                           # (net, y, [x of stubs])
-    tap_rows = []
-    for k, (rname, devs, hmax) in enumerate(rows):
-        yb = y - 0.6 - hmax                               # active bottom; gate bar up to +0.54
-        gstubs = {}
-        sstubs = {}
-        for (dn, typ, wf, l, ng, d, g, s, x0, width) in devs:
-            c = pcells.get((typ, wf, l, ng))
-            if c is None:
-                c = pcell("pmos" if typ == "p" else "nmos", w="%gu" % round(wf * ng, 3), l="%gu" % l,
-                          ng="%d" % ng)
-                pcells[(typ, wf, l, ng)] = c
-            place(top, c, x0, yb)
-            # gates: poly bar over the fingers' top ends, contacts on each finger, Metal1 over them
-            yt = yb + wf
-            gx0, gx1 = x0 + 0.34, x0 + 0.34 + (ng - 1) * (l + 0.38) + l
-            box(top, "GatPoly", gx0, yt + 0.1, gx1, yt + 0.54)
-            for f in range(ng):
-                xc = x0 + 0.34 + f * (l + 0.38) + l / 2
-                box(top, "Cont", xc - 0.08, yt + 0.28, xc + 0.08, yt + 0.44)
-            xg = round((gx0 + gx1) / 2 / 0.005) * 0.005
-            xa = x0 + 0.34 + l / 2 - 0.13 if ng > 1 else xg - 0.2
-            xb = x0 + 0.34 + (ng - 1) * (l + 0.38) + l / 2 + 0.13 if ng > 1 else xg + 0.2
-            box(top, "Metal1", min(xa, xg - 0.2), yt + 0.23, max(xb, xg + 0.2), yt + 0.49)
-            box(top, "Via1", xg - 0.095, yt + 0.265, xg + 0.095, yt + 0.455)
-            gstubs.setdefault(g, []).append((xg, yt + 0.2))
-            # sources and drains: a Via1 pad at the bottom of each strip, a Metal2 stub down
-            for j in range(ng + 1):
-                xs = x0 + 0.15 + j * (l + 0.38)
-                net = s if j % 2 == 0 else d
-                box(top, "Metal1", xs - 0.145, yb + 0.1, xs + 0.145, yb + 0.5)
-                box(top, "Via1", xs - 0.095, yb + 0.205, xs + 0.095, yb + 0.395)
-                sstubs.setdefault(net, []).append((xs, yb + 0.5))
-            xmin, xmax = min(xmin, x0), max(xmax, x0 + width)
-        # gate stubs up to this row's gate tracks (in the channel above)
-        for net, pts in gstubs.items():
-            for (xg, yfrom) in pts:
-                box(top, "Metal2", xg - 0.15, yfrom, xg + 0.15, gate_y[net] + 0.2)
-                box(top, "Via2", xg - 0.095, gate_y[net] - 0.095, xg + 0.095, gate_y[net] + 0.095)
-            tracks.append((net, gate_y[net], [p[0] for p in pts]))
-        # the channel under this row: tap strip, this row's source/drain tracks, next row's gates
-        ytap = yb - 1.2 - 1.0
-        tap_rows.append(("ntap1" if rows[k][1][0][1] == "p" else "ptap1", ytap))
-        sd = sorted(sstubs)
-        sd_y = {n: ytap - 0.8 - 0.2 - i * TRK for i, n in enumerate(sd)}
-        for net, pts in sstubs.items():
-            for (xs, yfrom) in pts:
-                box(top, "Metal2", xs - 0.15, sd_y[net] - 0.2, xs + 0.15, yfrom)
-                box(top, "Via2", xs - 0.095, sd_y[net] - 0.095, xs + 0.095, sd_y[net] + 0.095)
-            tracks.append((net, sd_y[net], [p[0] for p in pts]))
-        ylow = ytap - 0.8 - len(sd) * TRK
-        nxt = sorted({dv[6] for dv in rows[k + 1][1]}) if k + 1 < len(rows) else []
-        gate_y = {n: ylow - 0.2 - i * TRK for i, n in enumerate(nxt)}
-        y = ylow - len(nxt) * TRK - 1.0
-        plan.append((rname, yb))
-    # tap strips across the whole width; each joins its supply's spine vertical by a via stack
-    xl, xr = xmin - 1.0, xmax + 1.0
-    for kind, ytap in tap_rows:
-        t = pcell(kind, w="%gu" % round(xr - xl, 2), l="1u")
-        place(top, t, xl, ytap)
-        net = "VDD" if kind == "ntap1" else "VSS"
-        stack(top, sx[net], ytap + 0.5, "Metal1", "Metal4")
-        tracks.append((net, ytap + 0.5, []))
-    # NWell over rows 1-5 and their taps (row 5's tap is the last ntap1)
-    ytop = max(t[1] for t in tracks) + 1.5
-    ynw = [ytap for kind, ytap in tap_rows if kind == "ntap1"][-1] - 0.5
-    box(top, "NWell", xl - 0.5, ynw, xr + 0.5, ytop)
-    # Metal3 tracks to the spine, Via3 at the spine; Metal4 verticals over each net's span
-    span = {}
-    for net, yt, xs in tracks:
-        if xs:
-            x0, x1 = min(xs + [sx[net]]) - 0.3, max(xs + [sx[net]]) + 0.3
-            box(top, "Metal3", x0, yt - 0.2, x1, yt + 0.2)
-            box(top, "Via3", sx[net] - 0.095, yt - 0.095, sx[net] + 0.095, yt + 0.095)
-        span.setdefault(net, []).append(yt)
-    for net, ys in span.items():
-        y0, y1 = min(ys) - 0.3, max(ys) + 0.3
-        if net in OTA_PORTS:
-            y1 = max(y1, y0 + 2.0)
-        box(top, "Metal4", sx[net] - 0.2, y0, sx[net] + 0.2, y1)
-        if net in OTA_PORTS:
-            label(top, "Metal4", sx[net] - 0.2, y1 - 1.0, sx[net] + 0.2, y1, net)
-    return top
+    return mos_rows("ota1", OTA_ROWS, SPINE_L, SPINE_R, OTA_PORTS)
 
 
 CELLS = {"caps1": caps1, "cmfb1": cmfb1, "ota1": ota1}
