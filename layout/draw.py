@@ -131,7 +131,7 @@ def run(cells, group, name, out):
 # track sits at slot[slotof[net]] across its column. up / down: the top-plate buses above and
 # below, nearest first ("VSS" the dummies'). Ports are labelled on the buses: NETT on TopMetal1,
 # NETB on Metal3, VSS on the lower TopMetal1 VSS bus.
-def cap_array(name, unit, pitch, ncol, nrow, plan, slot, slotof, up, down, bus_w=2.0, bus_p=4.0):
+def cap_array(name, unit, pitch, ncol, nrow, plan, slot, slotof, up, down, bus_w=2.0, bus_p=4.0, tap=False):
     top = LY.create_cell(name)
     cell = pcell("cmim", w="%gu" % unit, l="%gu" % unit)
     ux = lambda c: (c + 1) * pitch
@@ -183,6 +183,17 @@ def cap_array(name, unit, pitch, ncol, nrow, plan, slot, slotof, up, down, bus_w
         # VSS: the left dummy column's Metal4 track meets the TopMetal1 VSS bus in a via stack
         if tn == "VSS":
             stack(top, ux(-1) + slot[slotof["VSS"]], yt, "Metal4", "TopMetal1")
+    # tap: a ptap1 strip under the lower Metal3 VSS bus, joined to it by Metal1-Metal3 stacks at
+    # most 20 um apart, so that the extraction puts the wiring's substrate capacitance on VSS (with
+    # no tap Magic leaves the substrate a floating node of its own, untied_substrate)
+    if tap:
+        xs = span[("VSS", -1)]
+        x0, x1 = min(xs) - 1.0, max(max(xs) + 1.0, min(xs) + 7.0)
+        yb = bbus[("VSS", -1)]
+        place(top, pcell("ptap1", w="%gu" % round(x1 - x0, 2), l="1u"), x0, yb - 0.5)
+        n = int((x1 - x0 - 2.0) / 20.0) + 2
+        for i in range(n):
+            stack(top, round((x0 + 1.0 + i * (x1 - x0 - 2.0) / (n - 1)) / 0.005) * 0.005, yb, "Metal1", "Metal3")
     return top
 
 

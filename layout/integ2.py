@@ -27,7 +27,9 @@ from draw import *  # noqa: F401,F403 (LY, cap_array, sc_cmfb, mos_rows, place, 
 # of Cs2 or Cr2), so caps1's three track slots serve. Each unit has the same neighbours' edges
 # (dummies outside), so the perimeter term matches as well as the area term.
 # Wiring as caps1's (layout/draw.py, cap_array): side P's tracks up to buses over the array, side
-# N's down to buses under it; dummies to VSS.
+# N's down to buses under it; dummies to VSS. Unlike caps1, a ptap1 strip under the lower VSS bus
+# ties the substrate to VSS, so the extraction puts the wiring's substrate capacitance on VSS and
+# not on a floating node (docs/notes/caps2-substrate-tap.md).
 UNIT2 = 11.49
 PITCH2 = 13.72        # 11.49 MIM + 2 x 0.6 Metal5 enclosure + 1.03 Metal5 space, as caps1's
 NCOL2, NROW2 = 5, 6
@@ -67,7 +69,7 @@ def caps2():
     plan = caps2_plan()
     for n, v in {"CSP": 4, "CSN": 4, "CRP": 1, "CRN": 1, "CIP": 10, "CIN": 10, "DUM": 26}.items():
         assert list(plan.values()).count(n) == v, n
-    return cap_array("caps2", UNIT2, PITCH2, NCOL2, NROW2, plan, SLOT2, SLOTOF2, UP2, DOWN2)
+    return cap_array("caps2", UNIT2, PITCH2, NCOL2, NROW2, plan, SLOT2, SLOTOF2, UP2, DOWN2, tap=True)
 
 
 # ---------------------------------------------------------------------------------------------
