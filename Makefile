@@ -65,7 +65,7 @@ test: layout
 # signoff/ota1.toml, signoff/caps2.toml, signoff/cmfb2.toml and signoff/ota2.toml check them.
 # The OTAs' netlists for simulation: Magic's extraction (signoff extract) with each device's
 # fingers merged into one multi-finger device (scripts/merge_fingers.py; ota1's 300 fingers become
-# 28 devices, ota2's 69 become 23).
+# 28 devices, ota2's 71 become 23).
 layout:
 	@mkdir -p build/layout
 	@for c in caps1 cmfb1 ota1; do \

@@ -21,9 +21,12 @@ XMT TAIL IB VDD VDD sg13_lv_pmos w=66u l=5u ng=7 m=1
 * node's capacitance small. The INP device feeds the OUTN side.
 XM1 FN INP TAIL VDD sg13_lv_pmos w=40u l=2u ng=4 m=1
 XM2 FP INN TAIL VDD sg13_lv_pmos w=40u l=2u ng=4 m=1
-* nMOS folding sinks on CMC: 7.5 + 7.2 uA, 45u/7.5u (ota1's density).
-XM3 FN CMC VSS VSS sg13_lv_nmos w=45u l=7.5u ng=5 m=1
-XM4 FP CMC VSS VSS sg13_lv_nmos w=45u l=7.5u ng=5 m=1
+* nMOS folding sinks on CMC: 7.5 + 7.2 uA, 45u/7.5u (ota1's density), 6 fingers of 7.5 um, the
+* VBCM replica XMR6's finger: the kit's width dependence sets CMC by the finger, and 5 fingers of
+* 9 um put CMC 4 mV below VBCM and OTA2's output CM 22.6 mV off VOCM at release
+* (docs/notes/ota2-sink-fingers.md).
+XM3 FN CMC VSS VSS sg13_lv_nmos w=45u l=7.5u ng=6 m=1
+XM4 FP CMC VSS VSS sg13_lv_nmos w=45u l=7.5u ng=6 m=1
 * Regulated nMOS cascodes (see ota1): 7.2 uA, 20u/2u; boosters 2.5u/5u at 1.1 uA from 10u/10u.
 XM5 OUTN GCN FN VSS sg13_lv_nmos w=20u l=2u ng=2 m=1
 XM6 OUTP GCP FP VSS sg13_lv_nmos w=20u l=2u ng=2 m=1

@@ -88,9 +88,11 @@ def cmfb2():
 #   - input pair (rows 3, 4): each side is two units of 2 fingers (10 um x 2 um), cross-coupled
 #     (A B over B A, A = XM1 on INP, B = XM2 on INN), so both sides share the spine's centroid; a
 #     dummy of 2 fingers at each row end (gate, drain and source on VDD);
-#   - loads (XM9, XM10; 7 fingers), sinks (XM3, XM4; 5 fingers), cascodes, boosters and their
-#     sources: the two halves mirror each other about the spine, side by side in one row (odd
-#     finger counts: no two equal units to interleave).
+#   - loads (XM9, XM10; 7 fingers), sinks (XM3, XM4; 6 fingers of 7.5 um, the VBCM replica XMR6's
+#     finger: docs/notes/ota2-sink-fingers.md), cascodes, boosters and their sources: the two
+#     halves mirror each other about the spine, side by side in one row (the loads' 7 fingers make
+#     no two equal units to interleave; the sinks could be split 3 + 3 and interleaved as ota1's,
+#     not done in this first cut).
 OTA2_ROWS = [
     ("r1", [("XM9", "p", 9.29, 10, 7, "DLN", "IB", "VDD"), ("XMB", "p", 9.0, 10, 5, "IB", "IB", "VDD"),
             ("XMA3", "p", 10, 10, 1, "GCN", "IB", "VDD")],
@@ -106,8 +108,8 @@ OTA2_ROWS = [
            [("A2", "p", 10, 2, 2, "FN", "INP", "TAIL"), ("DA2", "p", 10, 2, 2, "VDD", "VDD", "VDD")]),
     ("r5", [("XM5", "n", 10, 2, 2, "OUTN", "GCN", "FN"), ("XMA1", "n", 2.5, 5, 1, "GCN", "FN", "VSS")],
            [("XM6", "n", 10, 2, 2, "OUTP", "GCP", "FP"), ("XMA2", "n", 2.5, 5, 1, "GCP", "FP", "VSS")]),
-    ("r6", [("XM3", "n", 9.0, 7.5, 5, "FN", "CMC", "VSS"), ("XMR6", "n", 7.5, 7.5, 3, "VBCM", "VBCM", "VSS")],
-           [("XM4", "n", 9.0, 7.5, 5, "FP", "CMC", "VSS"), ("XMN1", "n", 7.5, 7.5, 1, "VPC", "VBCM", "VSS")]),
+    ("r6", [("XM3", "n", 7.5, 7.5, 6, "FN", "CMC", "VSS"), ("XMR6", "n", 7.5, 7.5, 3, "VBCM", "VBCM", "VSS")],
+           [("XM4", "n", 7.5, 7.5, 6, "FP", "CMC", "VSS"), ("XMN1", "n", 7.5, 7.5, 1, "VPC", "VBCM", "VSS")]),
 ]
 # Spine: Metal4 verticals, 0.9 um apart; each side's nets outward from x = 0, the two halves' nets
 # mirrored (FN at -0.45 um, FP at +0.45 um, ...).
