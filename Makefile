@@ -51,18 +51,31 @@ test: layout
 	signoff run signoff/cmfb1.toml
 	@echo "== signoff run signoff/ota1.toml =="
 	signoff run signoff/ota1.toml
+	@echo "== signoff run signoff/cmp.toml =="
+	signoff run signoff/cmp.toml
+	@echo "== signoff run signoff/bias.toml =="
+	signoff run signoff/bias.toml
 	@echo "== signoff run signoff/tetdrift.toml =="
 	signoff run signoff/tetdrift.toml
 
-# Layout of the first integrator's drawn cells (layout/integ1.py, the kit's PCells): GDS under
-# build/layout/, never committed; signoff/caps1.toml, signoff/cmfb1.toml and signoff/ota1.toml
-# check them.
+# Layout of the drawn cells (the kit's PCells): the first integrator's (layout/integ1.py) and the
+# comparator and bias cell (layout/cmpbias.py); GDS under build/layout/, never committed;
+# signoff/caps1.toml, signoff/cmfb1.toml, signoff/ota1.toml, signoff/cmp.toml and
+# signoff/bias.toml check them.
 # ota1's netlist for simulation: Magic's extraction (signoff extract) with each device's fingers
-# merged into one multi-finger device (scripts/merge_fingers.py; 300 fingers become 28 devices).
+# merged into one multi-finger device (scripts/merge_fingers.py; 300 fingers become 28 devices);
+# cmp's and bias's the same way, so that their mismatch draws follow the schematic's devices.
 layout:
 	@mkdir -p build/layout
 	@for c in caps1 cmfb1 ota1; do \
 	  KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/integ1.py \
 	    -rd cell=$$c -rd out=build/layout/$$c.gds || exit 1; done
+	@for c in cmp bias; do \
+	  KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/cmpbias.py \
+	    -rd cell=$$c -rd out=build/layout/$$c.gds || exit 1; done
 	signoff extract signoff/ota1.toml ota1
 	$(PYTHON) scripts/merge_fingers.py build/extracted/ota1.spice ip/ota1.spice build/extracted/ota1.merged.spice
+	signoff extract signoff/cmp.toml cmp
+	$(PYTHON) scripts/merge_fingers.py build/extracted/cmp.spice ip/cmp.spice build/extracted/cmp.merged.spice
+	signoff extract signoff/bias.toml bias
+	$(PYTHON) scripts/merge_fingers.py build/extracted/bias.spice ip/bias.spice build/extracted/bias.merged.spice

@@ -13,7 +13,10 @@ Devices with every terminal on one net (the dummies) carry nothing and are left 
 line, the parasitic capacitors among them, is copied unchanged. Each merged device takes the name
 of the schematic's device on the same model, length and nets (the extraction keeps the
 schematic's net names), so that benches probe it as on the schematic (@n.xdut.xm3...); a device
-with no such match, or with two, is an error. The merged devices are written together, where the
+with no such match is an error. Where the schematic has several devices on the same model, length
+and nets (separate instances so that each draws its own mismatch, as the bias cell's MN2A-MN2D),
+their fingers are dealt out in the extraction's order, each device taking as many as its ng, and
+the count must come out even (so such devices need equal fingers, which a drawn unit has). The merged devices are written together, where the
 extraction's first device stood, in the schematic's order, not in the order Magic extracted them:
 signoff's fixed-seed mismatch samples are drawn device by device, so with Magic's order a redrawn
 layout handed each device other draws (a finger width changed in issue 13 moved integ1_offset's
@@ -54,23 +57,23 @@ def devices(lines, source):
 
 
 def schematic_names(lines, source):
-    """{(model, l in um, g, b, {d, s}): name} of the schematic's devices."""
-    names = {}
+    """{(model, l in um, g, b, {d, s}): [(name, d, s, ng), ...]} of the schematic's devices, and
+    [(key, index)] in the schematic's order."""
+    names, order = {}, []
     for no, line, dev in devices(lines, source):
         if dev is None:
             continue
         name, d, g, s, b, model, params = dev
         key = (model, round(value(params["l"], source) * 1e6, 4), g, b, frozenset((d, s)))
-        if key in names:
-            raise SystemExit("error: %s, line %d: %s and %s share model, length and nets; their fingers "
-                             "could not be told apart" % (source, no, names[key][0], name))
-        names[key] = (name, d, s)
-    return names
+        ng = int(params.get("ng", "1"))
+        names.setdefault(key, []).append((name, d, s, ng))
+        order.append((key, len(names[key]) - 1))
+    return names, order
 
 
-def merge(lines, source, names):
-    groups = {}              # key -> [first device's fields, sums, fingers]
-    order = list(names)      # the schematic's device order
+def merge(lines, source, schematic):
+    names, order = schematic
+    fingers = {}             # key -> [(d, params, where)] in the extraction's order
     out = []
     for no, line, dev in devices(lines, source):
         if dev is None:
@@ -87,41 +90,52 @@ def merge(lines, source, names):
         if d == g == s == b:
             continue                                    # a dummy: every terminal on one net
         key = (model, round(value(params["l"], where) * 1e6, 4), g, b, frozenset((d, s)))
-        if key not in groups:
-            if key not in names:
-                raise SystemExit("error: %s: device %s (%s, l=%s, gate %s, drain and source %s, %s) has no "
-                                 "device of the schematic on the same nets" % (where, name, model, params["l"], g, d, s))
-            sname, sd, ss = names.pop(key)              # drain and source as the schematic has them
-            groups[key] = [(sname, sd, g, ss, b, model, params), dict.fromkeys(("w", "ad", "as", "pd", "ps"), 0.0), 0]
-            out.append(key)
-        first, sums, _ = groups[key]
-        swap = d != first[1]
-        sums["w"] += value(params["w"], where)
-        sums["ad"] += value(params["as" if swap else "ad"], where)
-        sums["as"] += value(params["ad" if swap else "as"], where)
-        sums["pd"] += value(params["ps" if swap else "pd"], where)
-        sums["ps"] += value(params["pd" if swap else "ps"], where)
-        groups[key][2] += 1
-    if names:
-        raise SystemExit("error: %s: no extracted device for the schematic's %s"
-                         % (source, ", ".join(sorted(n[0] for n in names.values()))))
+        if key not in names:
+            raise SystemExit("error: %s: device %s (%s, l=%s, gate %s, drain and source %s, %s) has no "
+                             "device of the schematic on the same nets" % (where, name, model, params["l"], g, d, s))
+        if not fingers:
+            out.append(None)                            # the merged devices go here
+        fingers.setdefault(key, []).append((d, params, where))
+    lost = [n[0] for k, ns in names.items() if k not in fingers for n in ns]
+    if lost:
+        raise SystemExit("error: %s: no extracted device for the schematic's %s" % (source, ", ".join(sorted(lost))))
+    dealt = {}               # (key, index) -> its fingers
+    for key, ns in names.items():
+        fs = fingers[key]
+        if len(ns) == 1:
+            dealt[(key, 0)] = fs
+            continue
+        if len(fs) != sum(n[3] for n in ns):
+            raise SystemExit("error: %s: %d fingers for the schematic's %s, which have %d between them; "
+                             "their fingers could not be dealt out" % (source, len(fs), ", ".join(n[0] for n in ns),
+                                                                      sum(n[3] for n in ns)))
+        k = 0
+        for i, n in enumerate(ns):
+            dealt[(key, i)] = fs[k:k + n[3]]
+            k += n[3]
     text = []
-    first = True
     for item in out:
-        if not isinstance(item, tuple):
+        if item is not None:
             text.append(item)
             continue
-        if not first:
-            continue
-        first = False
-        for key in order:                               # every device here, the schematic's order
-            (name, d, g, s, b, model, params), sums, n = groups[key]
+        for key, i in order:                            # every device here, the schematic's order
+            name, sd, ss, _ = names[key][i]
+            model, _, g, b, _ = key
+            sums = dict.fromkeys(("w", "ad", "as", "pd", "ps"), 0.0)
+            params = dealt[(key, i)][0][1]
+            for d, p, where in dealt[(key, i)]:
+                swap = d != sd
+                sums["w"] += value(p["w"], where)
+                sums["ad"] += value(p["as" if swap else "ad"], where)
+                sums["as"] += value(p["ad" if swap else "as"], where)
+                sums["pd"] += value(p["ps" if swap else "pd"], where)
+                sums["ps"] += value(p["pd" if swap else "ps"], where)
             rest = " ".join("%s=%s" % (k, v) for k, v in params.items()
                             if k not in ("w", "ad", "as", "pd", "ps"))
             text.append("%s %s %s %s %s %s w=%.6gu ng=%d ad=%.6gp as=%.6gp pd=%.6gu ps=%.6gu %s" % (
-                name, d, g, s, b, model, sums["w"] * 1e6, n, sums["ad"] * 1e12, sums["as"] * 1e12,
-                sums["pd"] * 1e6, sums["ps"] * 1e6, rest))
-    return text, len(groups)
+                name, sd, g, ss, b, model, sums["w"] * 1e6, len(dealt[(key, i)]), sums["ad"] * 1e12,
+                sums["as"] * 1e12, sums["pd"] * 1e6, sums["ps"] * 1e6, rest))
+    return text, len(order)
 
 
 def read(path):
