@@ -237,17 +237,23 @@ def finish(top, st, extra_taps=(), full=()):
 
 
 # ---------------------------------------------------------------------------------------------
-# cmp: the StrongARM latch and its SR latch (ip/cmp.spice), 37 devices in three pMOS rows (one
-# NWell) over six nMOS rows. The StrongARM is mirror-symmetric about the spine at x = 0: the
-# INP side (XM1, XM3, XM5, XMP1, XMP3, the OUTA inverter and load) left, the INN side right, each
-# device's strips mirrored, and each latch net's vertical at the mirror place of its partner's
-# (OUTA at -0.45 um, OUTB at +0.45 um, DI1 and DI2 next, ...), so OUTA and OUTB, DI1 and DI2 have
-# tracks of equal length in the same channels, and equal loads: the inverters (XMBA, XMBB) and
-# the 2/2 um load gates (XCLA, XCLB) mirror each other.
+# cmp: the StrongARM latch and its SR latch (ip/cmp.spice), 34 devices in three pMOS rows (one
+# NWell) over six nMOS rows. The StrongARM is mirror-symmetric about x = 0: the INP side (XM1,
+# XM3, XM5, XMP1, XMP3, the OUTA inverter and load) left, the INN side right, each device's strips
+# mirrored, both sides' devices equally far from the axis, and each latch net's vertical at the
+# mirror place of its partner's (OUTA at -2.8 um, OUTB at +2.8, DI1 and DI2 next, ...), so the
+# pairs OUTA-OUTB, DI1-DI2, INP-INN and S-R have mirrored tracks and equal loads: the inverters
+# (XMBA, XMBB) and the 2/2 um load gates (XCLA, XCLB) mirror each other. The self-mirrored nets
+# sit so that both sides see them alike: TS's vertical on the axis, CLK's twice (at -9.8 and
+# +9.8 um), VDD's and VSS's innermost (-1.4 and +1.4 um) over the spine's whole height; a pair
+# whose tracks cross the axis in one channel (the cross-coupled gates, the pair's drains in its
+# second row) has a VSS shield track over and under it (docs/notes/cmp-layout-offset.md: fF of
+# CLK, TS and supply coupling on one side only made more than 1 mV of systematic offset).
 # Input pair: each device is two fingers of 1.5 um drawn as two units, cross-coupled over two rows
-# (XM1 XM2 over XM2 XM1), a dummy at each row end (all terminals on VSS). The tail switch XMT has
-# a dummy of its size at its mirror place. The SR latch (NANDs and the QB gate) takes the rows at
-# the top (pMOS) and the bottom (nMOS), the S side left and the R side right.
+# (XM1 XM2 over XM2 XM1), a dummy at each row end (all terminals on VSS). The tail switch XMT is
+# two 1 um halves, one each side of TS's vertical. The SR latch (NANDs and the QB gate) takes the
+# rows at the top (pMOS) and the bottom (nMOS), the S side left and the R side right. The spine's
+# verticals are 1.4 um apart (1 um of space): they run most of the cell's height.
 CMP_MIRROR = {"OUTA": "OUTB", "DI1": "DI2", "INP": "INN", "S": "R", "VDD": "VDD", "VSS": "VSS",
               "CLK": "CLK", "TS": "TS"}
 P013 = 0.13

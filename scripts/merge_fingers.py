@@ -16,8 +16,9 @@ schematic's net names), so that benches probe it as on the schematic (@n.xdut.xm
 with no such match is an error. Where the schematic has several devices on the same model, length
 and nets (separate instances so that each draws its own mismatch, as the bias cell's MN2A-MN2D),
 their fingers are dealt out in the extraction's order, each device taking as many as its ng, and
-the count must come out even (so such devices need equal fingers, which a drawn unit has). The merged devices are written together, where the
-extraction's first device stood, in the schematic's order, not in the order Magic extracted them:
+the count must come out even (so such devices need equal fingers, which a drawn unit has). The
+merged devices are written together, where the extraction's first device stood, in the
+schematic's order, not in the order Magic extracted them:
 signoff's fixed-seed mismatch samples are drawn device by device, so with Magic's order a redrawn
 layout handed each device other draws (a finger width changed in issue 13 moved integ1_offset's
 sigma over 20 samples from 224 to 314 uV at tt). signoff/tetdrift.toml names the result as the
