@@ -48,4 +48,29 @@ XCLA and XCLB, are about 40 fF): `t_1mv_ns` on the block alone at ss_cold went f
 with the wiring they are now about half of each node's load; shrinking them would restore the
 margin. Not done in this part: it changes the schematic whose rows and whole-modulator cost the
 other rows were run on, and the extracted cell meets the row. The modulator's own row on the
-extracted cell (`cmp_time`, benches/cmp.sp) is in the report of this part.
+extracted cell, through ctrl (`cmp_time`, benches/cmp.sp), reads 9.508 ns at ss_cold against 10
+(4.456 ns on the schematic): the first thing to take up if a later change slows the latch.
+
+## Figures of the specification's rows, schematic and extracted
+
+`signoff sim -j 1 CONFIG BENCH --corner C` in this session, one run at a time: "schematic" with
+`--schematic` on signoff/tetdrift.toml; "extracted" on a scratch copy of it that lists cmp and bias
+as [[cell]]s with their layouts, `parasitics = "c"` and the merged extractions (ota1, cmfb1 and
+caps1 drawn as in signoff/tetdrift.toml; ctrl, clkgen and ota2 schematics). clk and bias_ib's and
+bias_start's DC figures do not see cmp's wiring and read alike.
+
+| row (figure) | tt schematic | tt extracted | ss_cold schematic | ss_cold extracted |
+|---|---|---|---|---|
+| cmp_decide (cmp.errors) | 0 | 0 | 0 | 0 |
+| cmp_time (cmp.t_1mv_ns, at most 10) | 1.63 | 3.513 | 4.456 | 9.508 |
+| ctrl_gating (cmp.ctrl_errors) | 0 | 0 | 0 | 0 |
+| cmp_offset (sigma of 50 samples, at most 10 mV) | 7.507 | 8.395 | 6.966 | 8.005 |
+| bias_ib1_range (lowest of 0/27/125 C, uA) | 9.021 | 9.021 | 7.216 | 7.216 |
+| bias_itot (uA, at most 40) | 24.85 | 24.85 | 17.99 | 17.99 |
+| bias_start_1us, _10ms, _hold (uA) | 10.071 | 10.071 | 7.224 | 7.224 |
+| clk_gap_min / clk_edge (ns) | 5.589 / 0.705 | 5.589 / 0.705 | 6.960 / 1.017 | 6.960 / 1.017 |
+
+cmp_offset's samples on the extraction are other draws than on the schematic (the sample-by-sample
+differences have a sigma of 11.5 mV at tt, no correlation), so the two sigmas differ by their
+sampling error (about 0.8 mV for 50 samples) as much as by the layout; the extracted samples' mean
+is 0.10 mV at tt.
