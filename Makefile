@@ -57,15 +57,20 @@ test: layout
 	signoff run signoff/cmfb2.toml
 	@echo "== signoff run signoff/ota2.toml =="
 	signoff run signoff/ota2.toml
+	@echo "== signoff run signoff/cmp.toml =="
+	signoff run signoff/cmp.toml
+	@echo "== signoff run signoff/bias.toml =="
+	signoff run signoff/bias.toml
 	@echo "== signoff run signoff/tetdrift.toml =="
 	signoff run signoff/tetdrift.toml
 
-# Layout of the integrators' drawn cells (layout/integ1.py and layout/integ2.py, the kit's
-# PCells): GDS under build/layout/, never committed; signoff/caps1.toml, signoff/cmfb1.toml,
-# signoff/ota1.toml, signoff/caps2.toml, signoff/cmfb2.toml and signoff/ota2.toml check them.
-# The OTAs' netlists for simulation: Magic's extraction (signoff extract) with each device's
-# fingers merged into one multi-finger device (scripts/merge_fingers.py; ota1's 300 fingers become
-# 28 devices, ota2's 71 become 23).
+# Layout of the drawn cells (the kit's PCells): the first integrator's (layout/integ1.py), the
+# second integrator's (layout/integ2.py), the comparator and the bias cell (layout/cmpbias.py);
+# GDS under build/layout/, never committed; signoff/<cell>.toml checks each of them.
+# The netlists for simulation of ota1, ota2, cmp and bias: Magic's extraction (signoff extract)
+# with each device's fingers merged into one multi-finger device (scripts/merge_fingers.py; ota1's
+# 300 fingers become 28 devices, ota2's 71 become 23), so that their mismatch draws follow the
+# schematic's devices.
 layout:
 	@mkdir -p build/layout
 	@for c in caps1 cmfb1 ota1; do \
@@ -74,7 +79,10 @@ layout:
 	@for c in caps2 cmfb2 ota2; do \
 	  KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/integ2.py \
 	    -rd cell=$$c -rd out=build/layout/$$c.gds || exit 1; done
-	signoff extract signoff/ota1.toml ota1
-	$(PYTHON) scripts/merge_fingers.py build/extracted/ota1.spice ip/ota1.spice build/extracted/ota1.merged.spice
-	signoff extract signoff/ota2.toml ota2
-	$(PYTHON) scripts/merge_fingers.py build/extracted/ota2.spice ip/ota2.spice build/extracted/ota2.merged.spice
+	@for c in cmp bias; do \
+	  KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/cmpbias.py \
+	    -rd cell=$$c -rd out=build/layout/$$c.gds || exit 1; done
+	@for c in ota1 ota2 cmp bias; do \
+	  signoff extract signoff/$$c.toml $$c || exit 1; \
+	  $(PYTHON) scripts/merge_fingers.py build/extracted/$$c.spice ip/$$c.spice \
+	    build/extracted/$$c.merged.spice || exit 1; done
