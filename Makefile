@@ -51,18 +51,31 @@ test: layout
 	signoff run signoff/cmfb1.toml
 	@echo "== signoff run signoff/ota1.toml =="
 	signoff run signoff/ota1.toml
+	@echo "== signoff run signoff/sw1.toml =="
+	signoff run signoff/sw1.toml
+	@echo "== signoff run signoff/sw2.toml =="
+	signoff run signoff/sw2.toml
 	@echo "== signoff run signoff/tetdrift.toml =="
 	signoff run signoff/tetdrift.toml
 
-# Layout of the first integrator's drawn cells (layout/integ1.py, the kit's PCells): GDS under
-# build/layout/, never committed; signoff/caps1.toml, signoff/cmfb1.toml and signoff/ota1.toml
+# Layout of the first integrator's drawn cells (layout/integ1.py, the kit's PCells) and of the
+# integrators' switch networks (layout/switches.py): GDS under build/layout/, never committed;
+# signoff/caps1.toml, signoff/cmfb1.toml, signoff/ota1.toml, signoff/sw1.toml and signoff/sw2.toml
 # check them.
-# ota1's netlist for simulation: Magic's extraction (signoff extract) with each device's fingers
-# merged into one multi-finger device (scripts/merge_fingers.py; 300 fingers become 28 devices).
+# ota1's, sw1's and sw2's netlists for simulation: Magic's extraction (signoff extract) with each
+# device's fingers merged into one multi-finger device (scripts/merge_fingers.py; 300 fingers
+# become 28 devices in ota1, 230 become 38 in sw1).
 layout:
 	@mkdir -p build/layout
 	@for c in caps1 cmfb1 ota1; do \
 	  KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/integ1.py \
 	    -rd cell=$$c -rd out=build/layout/$$c.gds || exit 1; done
+	@for c in sw1 sw2; do \
+	  KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/switches.py \
+	    -rd cell=$$c -rd out=build/layout/$$c.gds || exit 1; done
 	signoff extract signoff/ota1.toml ota1
 	$(PYTHON) scripts/merge_fingers.py build/extracted/ota1.spice ip/ota1.spice build/extracted/ota1.merged.spice
+	signoff extract signoff/sw1.toml sw1
+	$(PYTHON) scripts/merge_fingers.py build/extracted/sw1.spice ip/sw1.spice build/extracted/sw1.merged.spice
+	signoff extract signoff/sw2.toml sw2
+	$(PYTHON) scripts/merge_fingers.py build/extracted/sw2.spice ip/sw2.spice build/extracted/sw2.merged.spice

@@ -17,9 +17,11 @@ checks the referral in the time domain on the integrator itself:
     makes the loop hold GN - GP = -vk in phase 2, so each phase 2 moves (Cs + Cr + Cp_S) vk / Ci
     of differential charge out of Ci with that sign;
   * referral_ac = (Cs + Cr + Cp_S) / (2 Cs) by .ac in the same deck, as benches/noise.sp does it:
-    VMSP drives the tops of a caps1 copy's Cs+ and Cr+ and the SP side of copies of integ1's own
-    SP switches (the phase-1 ones off, far side at VCMI; the phase-2 ones on, far side driven in
-    phase by VMGN); ammeters in the Cs and Cr bottoms; each capacitance is |Im I| / w at 1 kHz,
+    VMSP drives the tops of a caps1 copy's Cs+ and Cr+ and node SP of a copy of integ1's switch
+    network sw1 with its gates in phase 2 (the phase-1 SP switch off, its far side at VCMI; the
+    phase-2 one on, its far side GN driven in phase by VMGN; every other node of sw1 at a DC level,
+    so its wiring's coupling to SP counts in Cp_S, as the drawn cell's does); ammeters in the Cs
+    and Cr bottoms; each capacitance is |Im I| / w at 1 kHz,
     the current's quadrature part, as noise.sp reads it (if noise.sp changes how it reads them,
     this deck changes with it). Ci (+ side) by a second caps1 copy.
   * referral_ac_cap (a name kept from the first cut) and cps_cap_ff: the same from the magnitude
@@ -52,6 +54,8 @@ PORTS = {"VDD": "vdd", "VSS": "0", "AP": "ap", "AN": "an", "VREFP": "vrefp", "VR
 # switch gates in phase 2 (the noise bench's network)
 PHASE2 = {"P2": "vdd", "P2D": "vdd", "P2B": "0", "P2DB": "0", "P1": "0", "P1D": "0",
           "P1B": "vdd", "P1DB": "vdd", "RST": "0", "RSTB": "vdd", "VDD": "vdd", "VSS": "0"}
+# the DAC's selects and the Cr short in phase 2 with D = 1 (noise.sp's network)
+DAC2 = {"DP": "vdd", "DPB": "0", "DN": "0", "DNB": "vdd", "SH": "0", "SHB": "vdd"}
 
 
 def fail(msg):
@@ -109,9 +113,9 @@ def main():
     cells = logical_lines(open(netlist).read())
     ota_ports, _ = subckt(cells, "ota1")
     caps_ports, _ = subckt(cells, "caps1")
-    tg_ports, _ = subckt(cells, "tg")
+    sw_ports, _ = subckt(cells, "sw1")
     up = lambda ps: [p.upper() for p in ps]
-    ota_ports, caps_ports, tg_ports = up(ota_ports), up(caps_ports), up(tg_ports)
+    ota_ports, caps_ports, sw_ports = up(ota_ports), up(caps_ports), up(sw_ports)
 
     integ = logical_lines(open(os.path.join(root, "ip", "integ1.spice")).read())
     i_ports, i_body = subckt(integ, "integ1")
@@ -121,7 +125,7 @@ def main():
     body = []
     ota_seen = 0
     xcap = None
-    sp_switches = []
+    xsw = None
     for line in i_body:
         tok = line.split()
         if tok[0][0].upper() == "X":
@@ -137,17 +141,17 @@ def main():
                 body.append("EVK VK_GATE %s VK 0 1" % gate)
             elif model.lower() == "caps1":
                 xcap = (nodes_u, params)
-            elif model.lower() == "tg":
-                a, b = nodes_u[tg_ports.index("A")], nodes_u[tg_ports.index("B")]
-                if "SP" in (a, b):
-                    sp_switches.append((name, nodes_u, params))
+            elif model.lower() == "sw1":
+                if xsw is not None:
+                    fail("integ1 holds two sw1 instances")
+                xsw = (name, nodes_u, params)
         body.append(line)
     if ota_seen != 1:
         fail("integ1 holds %d ota1 instances, expected 1" % ota_seen)
     if xcap is None:
         fail("integ1 holds no caps1 instance")
-    if not sp_switches:
-        fail("integ1 holds no tg on node SP")
+    if xsw is None:
+        fail("integ1 holds no sw1 instance")
     copy = [".subckt integ1_vk " + " ".join(i_ports + ["VK"])] + body + [".ends integ1_vk"]
 
     for p in i_ports:
@@ -168,24 +172,25 @@ def main():
         m2.append({"CIPT": "mci", "CIPB": "mcib"}.get(p, "vcmi"))
     meas = ["XCAPM " + " ".join(m1) + " caps1 " + " ".join(cparams),
             "XCAPI " + " ".join(m2) + " caps1 " + " ".join(cparams)]
-    for name, nodes_u, params in sp_switches:
-        new = []
-        a, b = nodes_u[tg_ports.index("A")], nodes_u[tg_ports.index("B")]
-        far = b if a == "SP" else a
-        en = nodes_u[tg_ports.index("EN")]
-        if en not in PHASE2:
-            fail("switch %s on SP has gate %s of unknown phase-2 state" % (name, en))
-        on = PHASE2[en] == "vdd"
-        for p, n in zip(tg_ports, nodes_u):
-            if n == "SP":
-                new.append("msp")
-            elif n == far:
-                new.append("mgn" if on else {"VCMI": "vcmi"}.get(far, "FAIL"))
-            else:
-                new.append(PHASE2.get(n, "FAIL"))
-        if "FAIL" in new:
-            fail("switch %s on SP: a terminal has no measurement node (%s)" % (name, nodes_u))
-        meas.append(name + "M " + " ".join(new) + " tg " + " ".join(params))
+    # sw1 in phase 2: SP measured, GN (the far side of the phase-2 top switch) driven in phase,
+    # gates at their phase-2 levels, every other node at VCMI's DC level (AC ground)
+    name, nodes_u, params = xsw
+    sw = dict(zip(sw_ports, nodes_u))
+    if sw.get("SP") != "SP" or sw.get("GN") != "GN":
+        fail("sw1's SP and GN ports are not on integ1's SP and GN")
+    new = []
+    for p, n in zip(sw_ports, nodes_u):
+        if n == "SP":
+            new.append("msp")
+        elif n == "GN":
+            new.append("mgn")
+        elif n in PHASE2:
+            new.append(PHASE2[n])
+        elif n in DAC2:
+            new.append(DAC2[n])
+        else:
+            new.append("vcmi")
+    meas.append(name + "M " + " ".join(new) + " sw1 " + " ".join(params))
 
     # --- deck 1: the capacitances by .ac, a deck of its own (the integrator's SC CMFB has no DC
     # operating point, so it stays out of this one)

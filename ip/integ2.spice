@@ -19,37 +19,9 @@ XCRP SP CRPB cap_cmim w=11.49u l=11.49u m=1
 XCRN SN CRNB cap_cmim w=11.49u l=11.49u m=1
 XCIP GN OUTP cap_cmim w=11.49u l=11.49u m=10
 XCIN GP OUTN cap_cmim w=11.49u l=11.49u m=10
-* Sampling switches at mid-rail (OTA1's outputs, VOCM): W = 8 um, about 4.7 kOhm at ss_cold,
-* 3.8 ns into 0.8 pF.
-XS1P CSPB INP P1D P1DB VDD VSS tg W=8u
-XS2P CSPB VOCM P2D P2DB VDD VSS tg W=8u
-XS1N CSNB INN P1D P1DB VDD VSS tg W=8u
-XS2N CSNB VOCM P2D P2DB VDD VSS tg W=8u
-* DAC of 0.2 pF: minimum switches suffice (4 ns into 0.2 pF at mid-rail, ss_cold, for the short).
-XRPP CRPB VREFP DP DPB VDD VSS tg W=1u
-XRPN CRPB VREFN DN DNB VDD VSS tg W=1u
-XRNN CRNB VREFN DP DPB VDD VSS tg W=1u
-XRNP CRNB VREFP DN DNB VDD VSS tg W=1u
-XRSH CRPB CRNB SH SHB VDD VSS tg W=1u
-* Top plates.
-XT1P SP VCMI P1 P1B VDD VSS tg W=2u
-XT1N SN VCMI P1 P1B VDD VSS tg W=2u
-XT2P SP GN P2 P2B VDD VSS tg W=2u
-XT2N SN GP P2 P2B VDD VSS tg W=2u
-* Reset switches (review R4, C3): both OTA inputs to VCMI, the outputs to each other and to VOCM,
-* CMC to VBCM. With CMC pinned the sinks carry the replica's current, and the difference from
-* what the OTA needs flows through the output ties: the outputs sit off VOCM by the replica error
-* times (1 + gm_sink Ron), which the sense caps store and release adds back (review C3: 1 um ties,
-* about 38 kOhm at ss_cold, put OTA2 49 mV off). The ties are sized for gm_sink Ron <= 0.2 at
-* ss_cold (architecture): OTA2's sink gm is at most about 0.12 mS there, so Ron <= about 1.6 k Ohm
-* at mid-rail, W = 24u (tg Ron x W is about 38 kOhm um at mid-rail, ss_cold; see the input
-* switches). Their junctions load the outputs (counted in the OTA's load: a few hundred fF against
-* Ci); their release kick is common mode and mostly cancels between the tg halves. The input ties,
-* the output short and the CMC pin carry no DC current: minimum size.
-XZGP GP VCMI RST RSTB VDD VSS tg W=1u
-XZGN GN VCMI RST RSTB VDD VSS tg W=1u
-XZOP OUTP VOCM RST RSTB VDD VSS tg W=24u
-XZON OUTN VOCM RST RSTB VDD VSS tg W=24u
-XZOO OUTP OUTN RST RSTB VDD VSS tg W=1u
-XZCM CMC VBCM RST RSTB VDD VSS tg W=1u
+* Switches: every transmission gate of the second integrator is a device pair of sw2 (ip/sw2.spice,
+* drawn by layout/switches.py), where the reasons for their sizes stand. Ports: those of integ2 that
+* the switches touch, then its inner nodes (summing nodes, bottom plates, OTA inputs, CMC).
+XSW VDD VSS INP INN VREFP VREFN VCMI VOCM P1 P1B P1D P1DB P2 P2B P2D P2DB
++ DP DPB DN DNB SH SHB RST RSTB SP SN CSPB CSNB CRPB CRNB GP GN OUTP OUTN CMC VBCM sw2
 .ends integ2

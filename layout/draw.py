@@ -99,7 +99,8 @@ def picture(view, out, size=(900, 760)):
         it.next()
     lv.set_config("background-color", "#ffffff")
     lv.set_config("grid-visible", "false")
-    lv.select_cell(view.cell_index(), 0)
+    # the cell by its name: the file read back may number its cells otherwise than LY does
+    lv.select_cell(lv.cellview(0).layout().cell(view.name).cell_index(), 0)
     lv.max_hier()
     lv.zoom_fit()
     lv.save_image(out, *size)
