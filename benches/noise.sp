@@ -2,18 +2,18 @@
 * OTA1 (fed by the bias cell) in the phase-2 network of ip/integ1.spice: caps1's Cs and Cr tops at
 * the summing nodes SP/SN, joined to the OTA inputs by the P2 top switches; Cs bottoms on the
 * swapped inputs, Cr bottoms on the references (D = 1); Ci from each OTA input to the opposite
-* output. Switch sizes and the off switches (phase 1, reset) copy ip/integ1.spice, so the
-* summing nodes carry their real junction load. Bench-side, noiseless: the output common-mode
-* loop around CMC (a B and an E source), and a DC path from each OTA input to VCMI: a 1 MOhm
-* resistor with noisy=0. Why this value: the OTA input nodes also take noise currents (leakage
-* shot noise of the pair and the switch junctions, nA at 125 C). Referred to VNS through the
-* continuous-time integrator (i / (w C)) they read 17 uV/rtHz at 1 Hz with a 1e12 H inductor as
-* the DC path, and about 2.5 uV/rtHz flat with 100 MOhm (which also moved the input common mode
-* by 0.2 V and failed the .op at tt and ff_hot). In the modulator such a current moves the input
-* by only i / (2 Cs fs), about 25 pV/rtHz for 2 nA. 1 MOhm leaves an estimated i x R = 25 nV/rtHz
-* of this artefact in vn_ota (conservative, not separated out) and shifts the inputs by a few mV; the OTA's own voltage
-* noise referred to VNS does not depend on it. The path's corner with the node's 25 pF is near
-* 6 kHz, so H(0) for f_n is read at 100 kHz.
+* output. The switches are integ1's own cell, sw1 (the drawn one where it is drawn), its gates in
+* phase 2, so the summing nodes carry their real junction and wiring load. Bench-side, noiseless:
+* the output common-mode loop around CMC (a B and an E source), and a DC path from each OTA input to
+* VCMI: a 1 MOhm resistor with noisy=0. Why this value: the OTA input nodes also take noise currents
+* (leakage shot noise of the pair and the switch junctions, nA at 125 C). Referred to VNS through
+* the continuous-time integrator (i / (w C)) they read 17 uV/rtHz at 1 Hz with a 1e12 H inductor as
+* the DC path, and about 2.5 uV/rtHz flat with 100 MOhm (which also moved the input common mode by
+* 0.2 V and failed the .op at tt and ff_hot). In the modulator such a current moves the input by
+* only i / (2 Cs fs), about 25 pV/rtHz for 2 nA. 1 MOhm leaves an estimated i x R = 25 nV/rtHz of
+* this artefact in vn_ota (conservative, not separated out) and shifts the inputs by a few mV; the
+* OTA's own voltage noise referred to VNS does not depend on it. The path's corner with the node's
+* 25 pF is near 6 kHz, so H(0) for f_n is read at 100 kHz.
 * Figures (uV rms unless named otherwise):
 *   vn_ota_uv  : .noise input-referred to VNS, a 0 V source in series with OTA1's INN gate, so it
 *                is the OTA's own input noise (and the network's, referred there) in its real
@@ -79,26 +79,12 @@ RK xk 0 45.5meg
 * --- caps1 in the phase-2 network (T = top plate) ---
 * ports: CSPT CSPB CSNT CSNB CRPT CRPB CRNT CRNB CIPT CIPB CINT CINB
 XCAP sp cspb sn csnb sp crpb sn crnb gn outp gp outn 0 caps1
-* switches on in phase 2 (EN = vdd, ENB = 0)
-XT2P sp gn vdd 0 vdd 0 tg W=4u
-XT2N sn gp vdd 0 vdd 0 tg W=4u
-XS2P cspb an vdd 0 vdd 0 tg W=16u
-XS2N csnb ap vdd 0 vdd 0 tg W=16u
-XRPP crpb vrefp vdd 0 vdd 0 tg W=4u
-XRNN crnb vrefn vdd 0 vdd 0 tg W=4u
-* switches off in phase 2 (EN = 0, ENB = vdd): phase 1, the other DAC select, reset
-XT1P sp vcmi 0 vdd vdd 0 tg W=4u
-XT1N sn vcmi 0 vdd vdd 0 tg W=4u
-XS1P cspb ap 0 vdd vdd 0 tg W=16u
-XS1N csnb an 0 vdd vdd 0 tg W=16u
-XRPN crpb vrefn 0 vdd vdd 0 tg W=4u
-XRNP crnb vrefp 0 vdd vdd 0 tg W=4u
-XRSH crpb crnb 0 vdd vdd 0 tg W=8u
-XZGP gp vcmi 0 vdd vdd 0 tg W=1u
-XZGN gn vcmi 0 vdd vdd 0 tg W=1u
-XZOP outp vocm 0 vdd vdd 0 tg W=96u
-XZON outn vocm 0 vdd vdd 0 tg W=96u
-XZOO outp outn 0 vdd vdd 0 tg W=1u
+* --- sw1, the first integrator's switch network (ip/sw1.spice, drawn), gates in phase 2 with
+* D = 1: on P2 and P2D (top plates to the OTA inputs, Cs bottoms on the swapped inputs) and DP (Cr
+* bottoms on the references); off P1, P1D, DN, SH and RST (phase 1, the other DAC select, reset).
+* Its CMC and VBCM ports sit on the bench's CMC source and OTA1's VBCM (the CMC pin is off).
+XSW vdd 0 ap an vrefp vrefn vcmi vocm 0 vdd 0 vdd vdd 0 vdd 0
++ vdd 0 0 vdd 0 vdd 0 vdd sp sn cspb csnb crpb crnb gp gn outp outn cmc vbcm sw1
 * --- bench-side, noiseless: input DC path and output CM loop ---
 RDCP gp vcmi 1meg noisy=0
 RDCN gn vcmi 1meg noisy=0
@@ -108,16 +94,18 @@ BOCM ocm 0 v = (v(outp) + v(outn)) / 2
 BCMC cmc 0 v = v(vbcm) + 0.3 * tanh(20 * (v(ocm) - v(vocm)) / 0.3)
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2}
 * --- capacitance measurement (.ac, separate copies, all AC sources in phase) ---
-* VMSP drives the tops of a caps1 copy's Cs+ and Cr+ and the SP side of copies of XT1P (off) and
-* XT2P (on; its far side is driven in phase by VMGN, so it carries no current). VMCSB and VMCRB
-* are ammeters in the Cs and Cr bottoms: Cs, Cr = their currents / w; Cp_S = the rest of VMSP's.
+* VMSP drives the tops of a caps1 copy's Cs+ and Cr+ and node SP of a copy of sw1 in phase 2: its
+* XT1P off, its XT2P on with the far side GN driven in phase by VMGN (so it carries no current),
+* every other node of the copy at VCMI's DC level, so the drawn wiring's coupling to SP counts in
+* Cp_S (benches/referral.py reads it the same way). VMCSB and VMCRB are ammeters in the Cs and Cr
+* bottoms: Cs, Cr = their currents / w; Cp_S = the rest of VMSP's.
 VMSP msp 0 dc {vcmi} ac 1
 VMGN mgn 0 dc {vcmi} ac 1
 VMCSB mcsb an 0
 VMCRB mcrb vrefp 0
 XCAPM msp mcsb vcmi vcmi msp mcrb vcmi vcmi vcmi vcmi vcmi vcmi 0 caps1
-XT1PM msp vcmi 0 vdd vdd 0 tg W=4u
-XT2PM msp mgn vdd 0 vdd 0 tg W=4u
+XSWM vdd 0 vcmi vcmi vcmi vcmi vcmi vcmi 0 vdd 0 vdd vdd 0 vdd 0
++ vdd 0 0 vdd 0 vdd 0 vdd msp vcmi vcmi vcmi vcmi vcmi vcmi mgn vcmi vcmi vcmi vcmi sw1
 .control
 save all
 op

@@ -23,7 +23,11 @@ from draw import *  # noqa: F401,F403 (LY, box, stack, label, pcell, place, run)
 # next to the spine, which keeps SP and SN's tracks short (their wiring is the summing nodes'
 # parasitic, which moves the noise referral and the charge injection). The unpaired switches (the
 # Cr short RSH, the output short ZOO, the CMC pin ZCM) go at the row ends. The reset input ties
-# are swapped between the halves (ZGN on the P side, where GN is, ZGP on the N side).
+# are swapped between the halves (ZGN on the P side, where GN is, ZGP on the N side). Mirror images
+# down to the wires: each device's strips are counted from the spine (source nearest it), and a P
+# net and its N mirror share one track height in a channel, each in its own half. (A first cut
+# ordered the tracks by name and the strips left to right: SP carried 11.8 fF to GN and SN 15.2 fF
+# to GP in Magic's extraction; now 9.97 fF each, SP 21.0 fF in all and SN 20.9 fF.)
 # A device: (name, type, finger width um, ng, drain, gate, source); L = 0.13 um for all. The
 # fingers are those of ip/sw1.spice (at most 4 um, docs/notes/tg-fingers.md); sources take the
 # even strips, drains the odd ones (a switch's two terminals are alike; drain = the tg's A).
@@ -89,6 +93,31 @@ TRK = 0.9                      # Metal3 track and Metal4 spine pitch; wires 0.4 
 GAP = 2.0                      # between devices' active areas in a row
 
 
+def gate_x(x0, ng):
+    """x of a device's gate contact (Via1 and Metal2 stub): the middle of its poly bar."""
+    xc0 = x0 + 0.34 + L_GATE / 2
+    return round((2 * xc0 + (ng - 1) * PITCH) / 2 / 0.005) * 0.005
+
+
+def slots(stubs, sx):
+    """Track of each net in a channel, {net: slot}, and the count of slots. A net of the P side
+    and its mirror on the N side (spine x of opposite sign) share a slot when their tracks lie in
+    opposite halves, so the two halves' tracks are mirror images; the slots go outward from the
+    spine's nearest nets (the summing nodes first)."""
+    ext = {n: (min(xs + [sx[n]]) - 0.3, max(xs + [sx[n]]) + 0.3) for n, xs in stubs.items()}
+    groups, done = [], set()
+    for n in sorted(stubs, key=lambda n: (abs(sx[n]), sx[n])):
+        if n in done:
+            continue
+        m = [k for k in stubs if k not in done and k != n and abs(sx[k] + sx[n]) < 1e-6]
+        if m and (ext[n][1] + 0.3 < ext[m[0]][0] or ext[m[0]][1] + 0.3 < ext[n][0]):
+            groups.append((n, m[0]))
+        else:
+            groups.append((n,))
+        done.update(groups[-1])
+    return {n: i for i, g in enumerate(groups) for n in g}, len(groups)
+
+
 def switches(name, table):
     """One switch network: rows of PCells, tracks under each row, the spine, taps, NWell."""
     top = LY.create_cell(name)
@@ -106,18 +135,23 @@ def switches(name, table):
             for (dn, typ, wf, ng, d, g, s) in items:
                 width = round(ng * PITCH + 0.3, 3)
                 x0 = x if side == 1 else -x - width
-                devs.append((dn, typ, wf, ng, d, g, s, x0, width))
+                devs.append((dn, typ, wf, ng, d, g, s, x0, width, side))
                 x += width + GAP
         rows.append((rname, devs, max(dv[2] for dv in devs)))
-    gate_tracks0 = sorted({dv[5] for dv in rows[0][1]})
-    y = -(1.0 + len(gate_tracks0) * TRK + 1.0)            # top channel: row 1's gate tracks
-    gate_y = {n: -(1.0 + i * TRK) for i, n in enumerate(gate_tracks0)}
+    def gate_stubs(devs):
+        out = {}
+        for dv in devs:
+            out.setdefault(dv[5], []).append(gate_x(dv[7], dv[3]))
+        return out
+    slot, nslot = slots(gate_stubs(rows[0][1]), sx)
+    y = -(1.0 + nslot * TRK + 1.0)                        # top channel: row 1's gate tracks
+    gate_y = {n: -(1.0 + i * TRK) for n, i in slot.items()}
     tracks = []                                           # (net, y, [x of stubs])
     tap_rows = []
     for k, (rname, devs, hmax) in enumerate(rows):
         yb = y - 0.6 - hmax                               # active bottom; gate bar up to +0.54
         gstubs, sstubs = {}, {}
-        for (dn, typ, wf, ng, d, g, s, x0, width) in devs:
+        for (dn, typ, wf, ng, d, g, s, x0, width, side) in devs:
             c = pcells.get((typ, wf, ng))
             if c is None:
                 c = pcell("pmos" if typ == "p" else "nmos", w="%gu" % round(wf * ng, 3),
@@ -133,14 +167,15 @@ def switches(name, table):
             for f in range(ng):
                 xc = xc0 + f * PITCH
                 box(top, "Cont", xc - 0.08, yt + 0.28, xc + 0.08, yt + 0.44)
-            xg = round((xc0 + xc1) / 2 / 0.005) * 0.005
+            xg = gate_x(x0, ng)
             box(top, "Metal1", min(xc0 - 0.13, xg - 0.2), yt + 0.23, max(xc1 + 0.13, xg + 0.2), yt + 0.49)
             box(top, "Via1", xg - 0.095, yt + 0.265, xg + 0.095, yt + 0.455)
             gstubs.setdefault(g, []).append((xg, yt + 0.2))
-            # sources and drains: a Via1 pad at the bottom of each strip, a Metal2 stub down
+            # sources and drains: a Via1 pad at the bottom of each strip, a Metal2 stub down;
+            # strips counted from the spine, so a device and its mirror have the same net order
             for j in range(ng + 1):
                 xs = x0 + 0.15 + j * PITCH
-                net = s if j % 2 == 0 else d
+                net = s if (j if side == 1 else ng - j) % 2 == 0 else d
                 box(top, "Metal1", xs - 0.145, yb + 0.1, xs + 0.145, yb + 0.5)
                 box(top, "Via1", xs - 0.095, yb + 0.205, xs + 0.095, yb + 0.395)
                 sstubs.setdefault(net, []).append((xs, yb + 0.5))
@@ -153,17 +188,17 @@ def switches(name, table):
         # the channel under this row: tap strip, this row's source/drain tracks, next row's gates
         ytap = yb - 1.2 - 1.0
         tap_rows.append(("ntap1" if devs[0][1] == "p" else "ptap1", ytap))
-        sd = sorted(sstubs)
-        sd_y = {n: ytap - 0.8 - 0.2 - i * TRK for i, n in enumerate(sd)}
+        slot, nsd = slots({n: [p[0] for p in pts] for n, pts in sstubs.items()}, sx)
+        sd_y = {n: ytap - 0.8 - 0.2 - i * TRK for n, i in slot.items()}
         for net, pts in sstubs.items():
             for (xs, yfrom) in pts:
                 box(top, "Metal2", xs - 0.15, sd_y[net] - 0.2, xs + 0.15, yfrom)
                 box(top, "Via2", xs - 0.095, sd_y[net] - 0.095, xs + 0.095, sd_y[net] + 0.095)
             tracks.append((net, sd_y[net], [p[0] for p in pts]))
-        ylow = ytap - 0.8 - len(sd) * TRK
-        nxt = sorted({dv[5] for dv in rows[k + 1][1]}) if k + 1 < len(rows) else []
-        gate_y = {n: ylow - 0.2 - i * TRK for i, n in enumerate(nxt)}
-        y = ylow - len(nxt) * TRK - 1.0
+        ylow = ytap - 0.8 - nsd * TRK
+        slot, nslot = slots(gate_stubs(rows[k + 1][1]), sx) if k + 1 < len(rows) else ({}, 0)
+        gate_y = {n: ylow - 0.2 - i * TRK for n, i in slot.items()}
+        y = ylow - nslot * TRK - 1.0
     # tap strips across the whole width; each joins its supply's spine vertical by a via stack
     xl, xr = xmin - 1.0, xmax + 1.0
     for kind, ytap in tap_rows:
