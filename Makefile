@@ -51,6 +51,10 @@ test: layout
 	signoff run signoff/cmfb1.toml
 	@echo "== signoff run signoff/ota1.toml =="
 	signoff run signoff/ota1.toml
+	@echo "== signoff run signoff/sw1.toml =="
+	signoff run signoff/sw1.toml
+	@echo "== signoff run signoff/sw2.toml =="
+	signoff run signoff/sw2.toml
 	@echo "== signoff run signoff/caps2.toml =="
 	signoff run signoff/caps2.toml
 	@echo "== signoff run signoff/cmfb2.toml =="
@@ -65,16 +69,19 @@ test: layout
 	signoff run signoff/tetdrift.toml
 
 # Layout of the drawn cells (the kit's PCells): the first integrator's (layout/integ1.py), the
-# second integrator's (layout/integ2.py), the comparator and the bias cell (layout/cmpbias.py);
-# GDS under build/layout/, never committed; signoff/<cell>.toml checks each of them.
-# The netlists for simulation of ota1, ota2, cmp and bias: Magic's extraction (signoff extract)
-# with each device's fingers merged into one multi-finger device (scripts/merge_fingers.py; ota1's
-# 300 fingers become 28 devices, ota2's 71 become 23), so that their mismatch draws follow the
-# schematic's devices.
+# integrators' switch networks (layout/switches.py), the second integrator's (layout/integ2.py),
+# the comparator and the bias cell (layout/cmpbias.py); GDS under build/layout/, never committed;
+# signoff/<cell>.toml checks each of them. The netlists for simulation of ota1, sw1, sw2, ota2, cmp
+# and bias: Magic's extraction (signoff extract) with each device's fingers merged into one
+# multi-finger device (scripts/merge_fingers.py; ota1's 300 fingers become 28 devices, sw1's 230
+# become 38, ota2's 71 become 23), so that their mismatch draws follow the schematic's devices.
 layout:
 	@mkdir -p build/layout
 	@for c in caps1 cmfb1 ota1; do \
 	  KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/integ1.py \
+	    -rd cell=$$c -rd out=build/layout/$$c.gds || exit 1; done
+	@for c in sw1 sw2; do \
+	  KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/switches.py \
 	    -rd cell=$$c -rd out=build/layout/$$c.gds || exit 1; done
 	@for c in caps2 cmfb2 ota2; do \
 	  KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/integ2.py \
@@ -82,7 +89,7 @@ layout:
 	@for c in cmp bias; do \
 	  KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/cmpbias.py \
 	    -rd cell=$$c -rd out=build/layout/$$c.gds || exit 1; done
-	@for c in ota1 ota2 cmp bias; do \
+	@for c in ota1 sw1 sw2 ota2 cmp bias; do \
 	  signoff extract signoff/$$c.toml $$c || exit 1; \
 	  $(PYTHON) scripts/merge_fingers.py build/extracted/$$c.spice ip/$$c.spice \
 	    build/extracted/$$c.merged.spice || exit 1; done
