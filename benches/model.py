@@ -49,7 +49,8 @@ match with the transistor modulator, and the production tester's offset reading 
 5. Match (review R6): the transistor run of the mod_dc deck at the same corner (in segments, as
    the mod_dc bench runs it, benches/modseg.py), then the model from that run's state at release
    (x1, x2 at the CLK fall that releases RSTN; D = 0 held until the first strobe) with the same
-   0.125 V input, 288 cycles. match_fs = |mean of the model's bits - mean of the transistor's|
+   0.125 V input, 288 cycles, and without the model's noise (VN_RMS = 0: the transistor transient
+   has no noise source). match_fs = |mean of the model's bits - mean of the transistor's|
    over cycles 33-288 (FS units); x1 at cycles 32 and 288 from both, and the first differing bit.
    match_exact = |the model's corrected mean - the transistor run's mean_exact| (review D2), both
    over the updates of cycles 33-288 (bits of cycles 32-287, x1 at the ends of cycles 32 and 288),
@@ -410,7 +411,11 @@ def main():
     except MODSEG.RunFailed as error:
         fail(f"the transistor run: {error}")
     (match / "segments.txt").write_text("\n".join(notes) + "\n")
-    model_bits, x1 = run_model(match / "model", params_svh(p, 1, N_MATCH, VIN_MATCH, tr["x1_0"], tr["x2_0"]))
+    # the model without its noise here: the transistor run is a transient with no noise source, so
+    # a seeded noise sequence in the model is a difference of conditions, not of the circuits
+    # (docs/notes/model-match-noise.md)
+    quiet = dict(p, vn_rms=0.0)
+    model_bits, x1 = run_model(match / "model", params_svh(quiet, 1, N_MATCH, VIN_MATCH, tr["x1_0"], tr["x2_0"]))
     window = model_bits[32:288]
     if len(window) != 256 or len(tr_bits) != 256:
         fail(f"the match compares {len(window)} model bits with {len(tr_bits)} transistor bits, not 256 each")
