@@ -99,7 +99,7 @@ def png():
     ax.axvline(1000, color="grey", ls="--", lw=0.7)
     ax.set_xlabel("Hz")
     ax.set_ylabel("dBFS (Blackman-Harris, 2^16 bits)")
-    ax.set_title("Model spectrum, -6 dBFS at 265.6 Hz, tt block parameters (%s)" % src, fontsize=9)
+    ax.set_title("Model spectrum, -6 dBFS at 265.6 Hz, tt block parameters\n(%s)" % src, fontsize=9)
     save(fig, "plot-spectrum.png")
 
     g = rows(DATA / "gain_tt.txt")
@@ -108,7 +108,7 @@ def png():
     ax.axhline(55, color="grey", ls="--", lw=0.7)
     ax.set_xlabel("per-side output (V)")
     ax.set_ylabel("OTA1 DC gain (dB)")
-    ax.set_title("OTA1 gain against output, extracted, tt 27 C (%s)" % src, fontsize=8)
+    ax.set_title("OTA1 gain against output, extracted, tt 27 C\n(%s)" % src, fontsize=8)
     save(fig, "plot-ota1-gain.png")
 
     nd = rows(DATA / "noise_density_tt.txt")
@@ -116,7 +116,7 @@ def png():
     ax.loglog([r[0] for r in nd], [r[1] * 1e9 for r in nd])
     ax.set_xlabel("Hz")
     ax.set_ylabel("nV/rtHz at OTA1's input")
-    ax.set_title("OTA1 input noise density in its phase-2 network, 125 C, tt (noise bench, signoff sim)", fontsize=8)
+    ax.set_title("OTA1 input noise density in its phase-2 network, 125 C, tt\n(the noise bench inside %s)" % src, fontsize=8)
     save(fig, "plot-noise-density.png")
 
     mv = rows(DATA / "mean_vs_input_tt.txt")

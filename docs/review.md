@@ -15,7 +15,7 @@ locked `signoff/tetdrift.limits.toml`; its figure comes from the bench of the sa
 | R3 | Beta multiplier current spread | rows `bias_ib1_range` (IB1 at every corner, 0/27/125 C), `bias_itot`, `bias_start_1us`, `bias_start_10ms`, `bias_start_hold` (bias cell alone); planted fault `bias_startup_removed`; every OTA bench instantiates `bias` | issue 2 |
 | R4 | Reset left capacitor-only nodes undefined | reset switches in `ip/integ1.spice`, `ip/integ2.spice` (inputs to VCMI, outputs to VOCM, CMC to VBCM), comparator reset by RSTN; `.ic` and 8 reset cycles in `benches/tetdrift_tb.inc`; rows `cm_release_ota1`, `cm_release_ota2` (`benches/cm_release.sp`); planted fault `cmfb_reference_reversed` | issue 2 |
 | R5 | sinc3 mixes states across reset and mode changes | `rtl/sinc3.sv` flushes on RSTN (at once, and through the two edges of its synchronised release) or a TM change (two-stage synchroniser) and raises `valid` from the third word; `rtl/tb_sinc3.sv` (`benches/decimator.py`) cases tm_change and reset_mid_word against a convolution reference started at the flush; rows `decimator_failures`, `decimator_cases`; planted fault `sinc3_tm_flush_removed` | issue 7 |
-| R6 | 256-bit window makes the model match flaky | `benches/model.py`: the transistor run of the mod_dc deck inside the model bench, the model (`model/tetdrift_model.sv`) started from that run's x1 and x2 at release with D = 0 held until the first strobe; prints `match_fs`, x1 at cycles 32 and 288 from both, `first_diff_bit`; locked row `model_match` | issue 7 |
+| R6 | 256-bit window makes the model match flaky | `benches/model.py`: the transistor run of the mod_dc deck inside the model bench, the model (`model/tetdrift_model.sv`) started from that run's x1 and x2 at release with D = 0 held until the first strobe; prints `match_fs`, x1 at cycles 32 and 288 from both, `first_diff_bit`; the model runs without its noise in the match, as the transistor transient has none (issue 14: with every analog cell drawn, the seeded noise put 0.0156 FS between the window means at ff_hot; docs/notes/model-match-noise.md); locked row `model_match` | issue 7, issue 14 |
 | R7 | DAC selects could change while phase 2 closed | comparator strobed by P1 in `ip/tetdrift.spice`; selects gated by P2D in `ip/ctrl.spice`; rows `clk_gap_min`, `clk_gap_max`, `clk_adv`, `clk_edge` (`benches/clk.sp`), `ctrl_gating` (`benches/cmp.sp`), `dac_order_lag`, `dac_sel_idle`, `dac_top_min`, `dac_top_max`, `bs_delay` (`benches/dac_order.sp`, whole modulator, 25 cycles at 0.8 FS); planted faults `clock_gap_removed` and `dac_select_ungated` | issue 2 |
 | R8 | Drift tool signed a drift one reading cannot reveal | `tetdrift/drift.py` prints the signed estimate under the table's convention and the bound abs(Vos0) + abs(dVos), and fits the drift's sign and scale to later readings; fills take the grid point of the largest rate difference; `tests/test_drift.py` (both signs of Vos0 against both signs of drift, the bound, the fit, the fills) | issue 7 |
 | R9 | Rate table undefined outside its grid | element zero at zero stress (`aging/bti.va`; rows `aging_zero_time`, `aging_zero_vsg`); the table stores K per device with exponent, unit, corner and generator (`aging/stress_table.csv`, `tests/test_agedeck.py`); the drift tool interpolates ln K in V and 1/T, counts VDD below 0.5 V as no stress and no recovery, takes T below 0 C as 0 C, extrapolates above the grid with the element's law and flags it (`tetdrift/table.py`; one pytest a rule in `tests/test_drift.py`) | issue 7 |
@@ -59,5 +59,5 @@ Figures that name no run come from the sign-off run that the README names.
 | D5 | The pair's n-well sits on VDD | dVos/dVDD of the first integrator in test mode measured at tt, 1.08 and 1.32 V, nominal and 10 mismatch samples (+0.14 uV/V nominal; samples: mean -8.5, sigma 24.7 uV/V, at most 12.1 uV over the supply range); a scratch copy with the well on TAIL reads the same, so the well stays on VDD (docs/notes/pair-well-supply.md) | the figure in the datasheet; the note names the runs |
 | D6 | Drift tool edge cases | a missing temperature filled with the highest of 125 C and the nearest logged temperatures before and after; the last entry's rule in `python3 -m tetdrift --help`, the tool's docstrings and the README | `tests/test_drift.py` (missing temperature between hotter and cooler entries, at the first and last entry, several in a row; the last entry's conditions not counting; a one-entry log) |
 | D7 | Two offset and settling benches start from a failed operating point | .ic on every capacitor-only node that the phases leave floating at t = 0 (Cs bottoms, cmfb1's refresh caps) in `benches/integ1_tb.inc` and `benches/ota1_settle.sp`; ota1_settle's separate `op` removed (it ignores .ic) | `integ1_offset` and `ota1_settle` run without the transient fallback at tt, ss_cold and ff_hot (docs/notes/op-fallback.md: gmin stepping still serves at tt and ss_cold) |
-| D8 | OTA1's settling residual comes from something slower than its main pole | found from the step's waveform: no slower component; the step slews for about 150 ns on half the tail (the input's and the DAC's 2.2 pC a side steer the pair fully), then settles with one pole of about 30 ns at ss_cold; the 22.7 MHz was the noise bench's bandwidth of a gate-side source that also drives the pair's gate capacitance, now taken from the output noise (14.2 MHz; docs/notes/ota1-settling-slew.md). Mended within OTA1's 150 uA: the IB diode 84.87u/10u, every current 1.06 times (143 uA at tt) | row `ota1_settle_err` (5.1e-5 at ss_cold extracted in a scratch `signoff sim`; the README's table has the sign-off run's); the noise bench's `fn_mhz` beside `fn_gate_mhz` |
+| D8 | OTA1's settling residual comes from something slower than its main pole | found from the step's waveform: no slower component; the step slews for about 150 ns on half the tail (the input's and the DAC's 2.2 pC a side steer the pair fully), then settles with one pole of about 30 ns at ss_cold; the 22.7 MHz was the noise bench's bandwidth of a gate-side source that also drives the pair's gate capacitance, now taken from the output noise (14.2 MHz; docs/notes/ota1-settling-slew.md). Mended within OTA1's 150 uA: the IB diode 84.87u/10u, every current 1.06 times (143 uA at tt) | row `ota1_settle_err` (6.2e-5 at ss_cold in the sign-off run of e05aab6, every analog cell drawn and extracted); the noise bench's `fn_mhz` beside `fn_gate_mhz` |
 | D9 | A checkpoint pause can flip the DAC of its cycle | cause found: in a segment started from a checkpoint, the first step after a `stop when` pause and `resume` flipped the comparator's SR latch (docs/notes/checkpoint-pause.md); the long runs now never pause (16-cycle segments, each an ngspice run of its own); every long run checks each cycle's x1 step against the bit that drives it, and a segment with a wrong cycle is run again a level up (`make modulator CORNER=sf VDD=1.08 TEMP=0` showed one more cause, a 1 ns step over CLK's whole rising edge at trtol 40) | rows `mod_dc_wrong_cycles`, `testmode_wrong_cycles`, `model_wrong_cycles` (at most 0); `tests/test_modseg.py` (`WrongCycles`: a DAC that took the other reference and a half step, planted on an ideal loop); `make modulator` and `make testmode` print the count |

@@ -28,3 +28,7 @@ session):
 of the transient it is compared with. The SNDR runs and the tester's readings keep the noise.
 The window's edge still differs by one bit pair at ss_cold and ff_hot (x2 crosses the comparator
 within a few uV of each other near cycle 33), so the locked row keeps its R6 margin of one step.
+
+**Run.** The sign-off run of e05aab6 (`bash .ci/run` in a fresh clone, 2026-12-25), whose
+transistor runs are those of 816818b bit for bit, reads `model_match` 0 / 0.0078 / 0.0078 FS and
+`match_exact` 4.4e-6 / 4.1e-7 / 7.6e-6 FS at tt / ss_cold / ff_hot: both met at every corner.
