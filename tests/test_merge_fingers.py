@@ -1,8 +1,9 @@
 """scripts/merge_fingers.py on small made-up netlists with known answers (no extraction): fingers
 merged into one device with w summed and ng counted, a finger drawn the other way round adding its
 drain area to the source's, the schematic's device names and drain/source order, dummies left out,
-capacitors copied, and the errors that must stop it (a device the schematic lacks, one it has
-that the extraction lacks)."""
+capacitors copied, parallel schematic devices on the same nets (each drawing its own mismatch)
+dealt their fingers in the extraction's order, and the errors that must stop it (a device the
+schematic lacks, one it has that the extraction lacks, fingers that do not deal out evenly)."""
 import importlib.util
 import io
 import unittest
@@ -94,6 +95,37 @@ class Merge(unittest.TestCase):
         with self.assertRaises(SystemExit) as e:
             run(EXTRACTED.replace("w=2u l=1u pre_layout=0\nX2", "w=2u l=1u pre_layout\nX2"))
         self.assertIn("cannot read the parameter", str(e.exception))
+
+
+PARALLEL = """* made-up cell: two copies of one unit on the same nets, as the bias cell's MN2A-MN2D
+.subckt par VSS G D
+XMA D G VSS VSS sg13_lv_nmos w=4u l=2u ng=2 m=1
+XMB D G VSS VSS sg13_lv_nmos w=4u l=2u ng=2 m=1
+.ends par
+"""
+PARALLEL_EXT = """* par, extracted by Magic
+.subckt par VSS G D
+X0 D G VSS VSS sg13_lv_nmos ad=0.1p pd=1u as=0.2p ps=2u w=2u l=2u
+X1 D G VSS VSS sg13_lv_nmos ad=0.3p pd=3u as=0.4p ps=4u w=2u l=2u
+X2 D G VSS VSS sg13_lv_nmos ad=0.5p pd=5u as=0.6p ps=6u w=2u l=2u
+X3 D G VSS VSS sg13_lv_nmos ad=0.7p pd=7u as=0.8p ps=8u w=2u l=2u
+.ends
+"""
+
+
+class Parallel(unittest.TestCase):
+    def test_fingers_dealt_in_the_extraction_order(self):
+        out = run(PARALLEL_EXT, PARALLEL)
+        _, a = device(out, "XMA")
+        _, b = device(out, "XMB")
+        self.assertEqual((a["w"], a["ng"], a["ad"], a["as"]), ("4u", "2", "0.4p", "0.6p"))
+        self.assertEqual((b["w"], b["ng"], b["ad"], b["as"]), ("4u", "2", "1.2p", "1.4p"))
+
+    def test_fingers_that_do_not_deal_out(self):
+        short = "\n".join(l for l in PARALLEL_EXT.splitlines() if not l.startswith("X3 ")) + "\n"
+        with self.assertRaises(SystemExit) as e:
+            run(short, PARALLEL)
+        self.assertIn("could not be dealt out", str(e.exception))
 
 
 if __name__ == "__main__":
