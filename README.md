@@ -49,6 +49,10 @@ and their own rows (SIGNOFF PASS for each), the lock and faults checks passed (6
 caught), and every row that failed is on `signoff/pending` (spec: 68 of 72 items passed). Only
 SIGNOFF PASS is signed off.
 
+A second run, of 4417062 (two pytest cases for scripts/merge_fingers.py and docs added after
+e05aab6), in a fresh clone the same way: exit 0, SIGNOFF OPEN, 43:49 elapsed, 303 CPU-minutes (301.4
+user + 1.8 system), the same spec table (68 of 72 items) and 6 of 6 faults.
+
 The offset reading and the DC figures (issue 12; reviews D1-D9): the long runs report the
 state-corrected mean (the bits of cycles 32-287, which drive x1's updates over the window, plus x1's
 change over it / (0.125 V x 256)): 0.250073 / 0.250068 / 0.250066 at 0.25 FS at tt / ss_cold /

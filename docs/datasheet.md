@@ -38,7 +38,8 @@ fresh clone of commit e05aab6 on 2026-12-25 (8 cores, nothing beside it, exit 0,
 `signoff/pending`; SIGNOFF PASS for each of the ten drawn blocks (caps1, cmfb1, ota1, sw1, sw2,
 caps2, cmfb2, ota2, cmp, bias: drc, lvs, pex and their own rows); 6 of 6 planted faults caught.
 The drawn cells are simulated from their extraction (capacitance only); the logic (clkgen, ctrl)
-from its schematic.
+from its schematic. A second run, of 4417062 (tests and docs only after e05aab6): exit 0,
+SIGNOFF OPEN, 43:49, 303 CPU-minutes, the same table.
 
 ### Headline figures
 
