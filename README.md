@@ -149,6 +149,10 @@ fill step of the project's own (`flow/fill.py`).
 | Largest element output over device-side Vsg from 0 to -0.6 V at ten years, one element before a pair-sized pMOS (R9) | at most 1 | 0 | uV | tt temp=125 vdd=1.32 | 0 | 0 | met on the schematic |
 | First integrator's test-mode offset change after ten years, transistor run against aging/stress_table.csv's row at 1.32 V, 125 C | at least 0.8, at most 1.2 | 1.0237 |  | tt temp=125 vdd=1.32 | 1.0237 | 1.0237 | met on the schematic |
 
+The `ota1_offset` row (0.17025 mV) simulates the extracted OTA1 and bias cell, fingers merged, not
+the schematic that the specification's row names; the sign-off run of 6d80a27 read 0.23659 mV on
+the extracted OTA1, before issue 13's 1.06 times currents.
+
 ## Commands
 
 | command | what it does |

@@ -89,8 +89,11 @@ On transistors, the testmode bench reports the same offset from the state-correc
 297-cycle run (`vos_uv`): -0.68 to +0.34 uV on the drawn circuit without mismatch, and -4.6 uV
 at tt with VTST at 0.6 V. The modulator's offset proper, from the first integrator's test-mode
 bench on the drawn cells with mismatch: sigma 196 uV over 20 samples (row `integ1_offset`); OTA1's
-own offset sigma 0.170 mV over 50 samples; the drawn comparator's 8.39 mV over 50 samples (row
-`cmp_offset`, limit 10 mV; the loop shapes it).
+own offset sigma 0.170 mV over 50 samples of the extracted cell (row `ota1_offset`, whose
+specification row names the schematic; 0.237 mV over the 50 of the sign-off run of 6d80a27, before
+issue 13's 1.06 times currents and with the bias cell not yet drawn), so a 50-sample figure is good
+to about a third; the drawn comparator's 8.39 mV over 50 samples (row `cmp_offset`, limit 10 mV;
+the loop shapes it).
 
 Supply sensitivity of that offset (review D5; `signoff sim` runs of `integ1_offset` at tt,
 1.08 and 1.32 V, docs/notes/pair-well-supply.md): +0.14 uV/V with nominal devices; over 10
@@ -206,6 +209,10 @@ Not met, and why (each on `signoff/pending` with its reason): `tetdrift:spec:ota
 | Larger element output at zero stress time, both elements in the integrator (R9) | at most 1 | 7.597e-11 | uV | tt temp=125 vdd=1.32 | 7.597e-11 | 7.597e-11 | met on the schematic |
 | Largest element output over device-side Vsg from 0 to -0.6 V at ten years, one element before a pair-sized pMOS (R9) | at most 1 | 0 | uV | tt temp=125 vdd=1.32 | 0 | 0 | met on the schematic |
 | First integrator's test-mode offset change after ten years, transistor run against aging/stress_table.csv's row at 1.32 V, 125 C | at least 0.8, at most 1.2 | 1.0237 |  | tt temp=125 vdd=1.32 | 1.0237 | 1.0237 | met on the schematic |
+
+The `ota1_offset` row (0.17025 mV) simulates the extracted OTA1 and bias cell, fingers merged, not
+the schematic that the specification's row names; the sign-off run of 6d80a27 read 0.23659 mV on
+the extracted OTA1, before issue 13's 1.06 times currents.
 
 ### Cost
 

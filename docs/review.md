@@ -61,3 +61,9 @@ Figures that name no run come from the sign-off run that the README names.
 | D7 | Two offset and settling benches start from a failed operating point | .ic on every capacitor-only node that the phases leave floating at t = 0 (Cs bottoms, cmfb1's refresh caps) in `benches/integ1_tb.inc` and `benches/ota1_settle.sp`; ota1_settle's separate `op` removed (it ignores .ic) | `integ1_offset` and `ota1_settle` run without the transient fallback at tt, ss_cold and ff_hot (docs/notes/op-fallback.md: gmin stepping still serves at tt and ss_cold) |
 | D8 | OTA1's settling residual comes from something slower than its main pole | found from the step's waveform: no slower component; the step slews for about 150 ns on half the tail (the input's and the DAC's 2.2 pC a side steer the pair fully), then settles with one pole of about 30 ns at ss_cold; the 22.7 MHz was the noise bench's bandwidth of a gate-side source that also drives the pair's gate capacitance, now taken from the output noise (14.2 MHz; docs/notes/ota1-settling-slew.md). Mended within OTA1's 150 uA: the IB diode 84.87u/10u, every current 1.06 times (143 uA at tt) | row `ota1_settle_err` (6.2e-5 at ss_cold in the sign-off run of e05aab6, every analog cell drawn and extracted); the noise bench's `fn_mhz` beside `fn_gate_mhz` |
 | D9 | A checkpoint pause can flip the DAC of its cycle | cause found: in a segment started from a checkpoint, the first step after a `stop when` pause and `resume` flipped the comparator's SR latch (docs/notes/checkpoint-pause.md); the long runs now never pause (16-cycle segments, each an ngspice run of its own); every long run checks each cycle's x1 step against the bit that drives it, and a segment with a wrong cycle is run again a level up (`make modulator CORNER=sf VDD=1.08 TEMP=0` showed one more cause, a 1 ns step over CLK's whole rising edge at trtol 40) | rows `mod_dc_wrong_cycles`, `testmode_wrong_cycles`, `model_wrong_cycles` (at most 0); `tests/test_modseg.py` (`WrongCycles`: a DAC that took the other reference and a half step, planted on an ideal loop); `make modulator` and `make testmode` print the count |
+
+## Findings filed as issues
+
+| Issue | Finding (short) | What was done | Shown by |
+|---|---|---|---|
+| 20 | OTA1's offset sigma quoted from one low set of 50 draws, as the schematic's | datasheet and README name the extracted cell, with 0.237 mV (run of 6d80a27) beside 0.170 | the datasheet's offset paragraph; the line under each results table |
